@@ -1,0 +1,45 @@
+CELLS := rf_gm lo_quad fold_out cmfb_ota trim_dac strongarm bias
+BENCHES := gain s11 cal cmfb startup
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG := signoff/cismix.toml
+
+.PHONY: all build netlists cosim typical check test signoff clean
+
+all: typical
+
+build: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem comments out the top .subckt line without lvs_netlist, and lvs_netlist
+# drops ad, as, pd and ps, so the line is restored here
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(@D) $<
+	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	grep -q '^\.subckt $* ' $@
+
+include rtl/cosim.mk
+
+cosim: build/cosim/sar_cal_cosim.so
+
+typical: build
+	signoff sim $(CONFIG) $(BENCHES) --corner typical
+
+check: build
+	tclsh tests/all.tcl
+
+signoff: build
+	@for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "pending rows:"
+	@cat signoff/pending
+
+test: check signoff
+
+clean:
+	rm -rf build
