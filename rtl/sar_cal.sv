@@ -1,0 +1,87 @@
+module sar_cal (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic       DEC,
+    output logic [5:0] TRIM,
+    output logic       DONE,
+    output logic       HALF,
+    output logic       CMP_EN
+);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        ARM,
+        SEARCH,
+        LOCKED
+    } state_type;
+
+    state_type  state;
+    logic [1:0] release_sync;
+    logic       released;
+    logic [5:0] code;
+    logic [5:0] trial;
+    logic       settling;
+
+    // reset synchroniser
+    always_ff @(posedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign released = release_sync[1];
+
+    // The search runs on falling edges, so the comparator decision of the
+    // preceding high phase is taken and CMP_EN only changes while CLK is low.
+    // ARM spends one cycle with HALF on before the first evaluation, so the
+    // half-LSB step has settled when code 100000 is compared.
+    always_ff @(negedge CLK or negedge RST_N) begin
+        if (!RST_N) begin
+            state    <= IDLE;
+            code     <= 6'b100000;
+            trial    <= 6'b100000;
+            settling <= 1'b0;
+            HALF     <= 1'b0;
+            CMP_EN   <= 1'b0;
+            DONE     <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (released) begin
+                        state <= ARM;
+                        HALF  <= 1'b1;
+                    end
+                end
+
+                ARM: begin
+                    state  <= SEARCH;
+                    CMP_EN <= 1'b1;
+                end
+
+                SEARCH: begin
+                    // trials of bits 4, 3 and 2 get an extra cycle to settle
+                    // and the decision of that cycle is dropped
+                    if (settling) begin
+                        settling <= 1'b0;
+                    end else begin
+                        code     <= (DEC ? code & ~trial : code) | (trial >> 1);
+                        trial    <= trial >> 1;
+                        settling <= |trial[5:3];
+                        if (trial[0]) begin
+                            state  <= LOCKED;
+                            HALF   <= 1'b0;
+                            CMP_EN <= 1'b0;
+                            DONE   <= 1'b1;
+                        end
+                    end
+                end
+
+                default: ;
+            endcase
+        end
+    end
+
+    assign TRIM = code;
+
+endmodule

@@ -1,0 +1,23 @@
+module sar_cal_cosim (
+    input  wire [2:0] in,   // {CLK, RST_N, DEC}
+    output wire [8:0] out   // {TRIM[5:0], DONE, HALF, CMP_EN}
+);
+
+    wire [5:0] trim;
+    wire       done;
+    wire       half;
+    wire       cmp_en;
+
+    sar_cal search (
+        .CLK    (in[2]),
+        .RST_N  (in[1]),
+        .DEC    (in[0]),
+        .TRIM   (trim),
+        .DONE   (done),
+        .HALF   (half),
+        .CMP_EN (cmp_en)
+    );
+
+    assign out = {trim, done, half, cmp_en};
+
+endmodule
