@@ -1,0 +1,42 @@
+cismix start-up from a supply ramp
+.include $ROOT/spice/mixer_core.spice
+.include $ROOT/spice/cismix.spice
+
+xdut rfp rfn lop lon ifp ifn iref clk rst_n done trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cismix
+
+* supply and reference ramp together
+vdd vdd 0 pwl(0 0 1u {vdd})
+iref 0 iref pwl(0 0 1u 10u)
+
+rrfp rfp 0 50
+rrfn rfn 0 50
+rlop lop 0 25
+rlon lon 0 25
+
+vclk clks 0 0
+rclk clks clk 50
+vrst rsts 0 0
+rrst rsts rst_n 50
+
+cifp ifp 0 2p
+cifn ifn 0 2p
+cif ifp ifn 2p
+rif ifp ifn 50k
+
+.control
+set num_threads=1
+save v(ifp) v(ifn) v(vdd) v(xdut.vcmref) v(xdut.vcmfb)
+tran 1n 3u
+let common_mode = (v(ifp) + v(ifn)) / 2
+meas tran output_cm find common_mode at=3u
+meas tran reference find v(xdut.vcmref) at=3u
+meas tran ota_out find v(xdut.vcmfb) at=3u
+meas tran supply find v(vdd) at=3u
+let vcm_error_mv = 1000 * abs(output_cm - reference)
+let ota_low_margin_v = ota_out
+let ota_high_margin_v = supply - ota_out
+print vcm_error_mv
+print ota_low_margin_v
+print ota_high_margin_v
+.endc
+.end

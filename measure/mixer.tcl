@@ -1,0 +1,104 @@
+# figures of the cismix benches, from the vectors of a raw file
+
+source [file join [file dirname [info script]] raw.tcl]
+source [file join [file dirname [info script]] signal.tcl]
+
+namespace eval mixer {
+    variable rf_hz 2.452e9
+    variable lo_hz 2.450e9
+    variable if_hz 2.0e6
+    variable window {500e-9 1000e-9}
+}
+
+proc mixer::differential {data positive negative} {
+    return [signal::difference [raw::vector $data $positive] [raw::vector $data $negative]]
+}
+
+# gain from the RF pins to the IF pins, and its phase against RF and LO
+proc mixer::conversion {data} {
+    variable rf_hz
+    variable lo_hz
+    variable if_hz
+    variable window
+    lassign $window t0 t1
+    set time [raw::vector $data time]
+
+    lassign [signal::tone $time [differential $data v(rfp) v(rfn)] $rf_hz $t0 $t1] rf_amplitude rf_phase
+    lassign [signal::tone $time [differential $data v(lop) v(lon)] $lo_hz $t0 $t1] lo_amplitude lo_phase
+    lassign [signal::tone $time [differential $data v(ifp) v(ifn)] $if_hz $t0 $t1] if_amplitude if_phase
+    if {$rf_amplitude <= 0.0 || $lo_amplitude <= 0.0 || $if_amplitude <= 0.0} {
+        return -code error "no RF, LO or IF tone in the window"
+    }
+
+    # the IF carries phi_rf - phi_lo plus the mixer's own phase
+    set phase [expr {($if_phase - $rf_phase + $lo_phase) * 180.0 / $signal::pi}]
+    return [dict create \
+        gain_db [expr {20.0 * log10($if_amplitude / $rf_amplitude)}] \
+        gain_phase_deg [signal::wrap_degrees $phase] \
+        rf_mv [expr {1000.0 * $rf_amplitude}] \
+        lo_mv [expr {1000.0 * $lo_amplitude}]]
+}
+
+# least vds - vdsat of each device over the window; BSIM4 reports both
+# in the device's own polarity, so PMOS figures need no sign change
+proc mixer::margins {data devices} {
+    variable window
+    lassign $window t0 t1
+    set time [raw::vector $data time]
+    set result [dict create]
+    dict for {name path} $devices {
+        set margin [signal::difference [raw::vector $data "@$path\[vds\]"] [raw::vector $data "@$path\[vdsat\]"]]
+        dict set result $name [signal::minimum $time $margin $t0 $t1]
+    }
+    return $result
+}
+
+# offset before and after trim, search length and final code
+proc mixer::calibration {data} {
+    set time [raw::vector $data time]
+    set supply [signal::at $time [raw::vector $data v(vdd)] [lindex $time end]]
+    set half [expr {$supply / 2.0}]
+    set offset [differential $data v(ifp) v(ifn)]
+
+    set release [lindex [signal::rising $time [raw::vector $data v(rst_n)] $half] 0]
+    if {$release eq ""} {
+        return -code error "RST_N never rises"
+    }
+    set done [lindex [signal::rising $time [raw::vector $data v(done)] $half] 0]
+    if {$done eq ""} {
+        return -code error "DONE never rises, the search did not finish"
+    }
+    set cycles 0
+    foreach edge [signal::rising $time [raw::vector $data v(clk)] $half] {
+        if {$edge > $release && $edge < $done} {
+            incr cycles
+        }
+    }
+
+    set code 0
+    foreach bit {5 4 3 2 1 0} {
+        set level [signal::at $time [raw::vector $data v(trim$bit)] [lindex $time end]]
+        set code [expr {2 * $code + ($level > $half)}]
+    }
+
+    return [dict create \
+        offset_before_mv [expr {1000.0 * [signal::mean $time $offset 150e-9 250e-9]}] \
+        offset_after_mv [expr {1000.0 * abs([signal::mean $time $offset 1.60e-6 1.70e-6])}] \
+        cycles $cycles \
+        code $code \
+        done_ns [expr {1e9 * $done}]]
+}
+
+proc mixer::print {figures} {
+    dict for {name value} $figures {
+        puts "$name = $value"
+    }
+}
+
+# runs body and exits non-zero with its message when it fails
+proc mixer::run {body} {
+    if {[catch {uplevel 1 $body} message]} {
+        puts stderr "error: $message"
+        exit 1
+    }
+}
