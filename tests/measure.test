@@ -1,0 +1,108 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root measure mixer.tcl]
+source [file join $root tests cases make_raw.tcl]
+
+set work [file join $root build tests]
+file mkdir $work
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# known tones
+cases::mixer [file join $work gain_14db.raw] 28.28e-3 5.0 40.0
+cases::mixer [file join $work gain_8db.raw] 28.28e-3 2.5 -40.0
+cases::mixer [file join $work lo_swapped.raw] 28.28e-3 5.0 40.0 180.0
+
+test conversion-1 {a gain of 5 reads 13.98 dB at 40 degrees} -body {
+    set figures [mixer::conversion [raw::read [file join $work gain_14db.raw]]]
+    list [near [dict get $figures gain_db] 13.979 0.05] [near [dict get $figures gain_phase_deg] 40.0 1.0] \
+        [near [dict get $figures rf_mv] 28.28 0.3]
+} -result {1 1 1}
+
+test conversion-2 {half the gain reads 6 dB less and the phase keeps its sign} -body {
+    set figures [mixer::conversion [raw::read [file join $work gain_8db.raw]]]
+    list [near [dict get $figures gain_db] 7.959 0.05] [near [dict get $figures gain_phase_deg] -40.0 1.0]
+} -result {1 1}
+
+test conversion-3 {an LO swapped against the IF turns the gain phase by 180 degrees} -body {
+    set figures [mixer::conversion [raw::read [file join $work lo_swapped.raw]]]
+    list [near [dict get $figures gain_db] 13.979 0.05] [near [dict get $figures gain_phase_deg] -140.0 1.0]
+} -result {1 1}
+
+# worst of several
+cases::margins [file join $work margins_a.raw] 0.05 0.12
+cases::margins [file join $work margins_b.raw] 0.12 0.05
+
+test margins-1 {the least margin is found whichever device holds it} -body {
+    set devices {m1 m1 m2 m2}
+    set first [mixer::margins [raw::read [file join $work margins_a.raw]] $devices]
+    set second [mixer::margins [raw::read [file join $work margins_b.raw]] $devices]
+    list [lindex [signal::least $first] 0] [near [lindex [signal::least $first] 1] 0.05 0.002] \
+        [lindex [signal::least $second] 0] [near [lindex [signal::least $second] 1] 0.05 0.002]
+} -result {m1 1 m2 1}
+
+test least-1 {least in both orders} -body {
+    list [signal::least {a 1.0 b 2.0}] [signal::least {a 2.0 b 1.0}] [signal::least {a -3.0 b 2.0}]
+} -result {{a 1.0} {b 1.0} {a -3.0}}
+
+# calibration
+cases::calibration [file join $work search.raw] 0.060 -0.003 1.46e-6 37
+cases::calibration [file join $work search_negative.raw] -0.045 0.002 1.46e-6 12
+cases::calibration [file join $work search_unfinished.raw] 0.060 0.060 2e-6 32
+
+test calibration-1 {offsets, cycles and code of a finished search} -body {
+    set figures [mixer::calibration [raw::read [file join $work search.raw]]]
+    list [near [dict get $figures offset_before_mv] 60.0 0.01] [near [dict get $figures offset_after_mv] 3.0 0.01] \
+        [dict get $figures cycles] [dict get $figures code]
+} -result {1 1 12 37}
+
+test calibration-2 {the offset before trim keeps its sign, after trim it is a magnitude} -body {
+    set figures [mixer::calibration [raw::read [file join $work search_negative.raw]]]
+    list [near [dict get $figures offset_before_mv] -45.0 0.01] [near [dict get $figures offset_after_mv] 2.0 0.01] \
+        [dict get $figures code]
+} -result {1 1 12}
+
+test calibration-3 {a search without DONE fails} -body {
+    mixer::calibration [raw::read [file join $work search_unfinished.raw]]
+} -returnCodes error -match glob -result {DONE never rises*}
+
+# bad input
+test raw-1 {a missing raw file fails} -body {
+    catch {raw::read [file join $work absent.raw]} message options
+    list [dict get $options -errorcode] [string match {*not found} $message]
+} -result {{RAW MISSING} 1}
+
+test raw-2 {a garbled value fails} -body {
+    catch {raw::read [file join $root tests cases garbled.raw]} message options
+    list [dict get $options -errorcode] [string match {*is not a number} $message]
+} -result {{RAW GARBLED} 1}
+
+test raw-3 {a file cut short fails} -body {
+    catch {raw::read [file join $root tests cases truncated.raw]} message options
+    list [dict get $options -errorcode] [string match {*cut short} $message]
+} -result {{RAW GARBLED} 1}
+
+test raw-4 {a vector not in the file fails} -body {
+    raw::vector [raw::read [file join $work margins_a.raw]] v(ifp)
+} -returnCodes error -match glob -result {no vector v(ifp)*}
+
+test post-1 {the gain script exits non-zero without its raw file} -body {
+    set empty [file join $work empty]
+    file mkdir $empty
+    set code [catch {exec env SIGNOFF_DIR=$empty tclsh [file join $root measure gain_post.tcl] 2>@1} message]
+    list $code [string match {*not found*} $message]
+} -result {1 1}
+
+test post-2 {the calibration script exits non-zero on a garbled raw file} -body {
+    set garbled [file join $work garbled]
+    file mkdir $garbled
+    file copy -force [file join $root tests cases garbled.raw] [file join $garbled cal.raw]
+    set code [catch {exec env SIGNOFF_DIR=$garbled tclsh [file join $root measure cal_post.tcl] 2>@1} message]
+    list $code [string match {*not a number*} $message]
+} -result {1 1}
+
+cleanupTests
