@@ -12,7 +12,7 @@ mixer::run {
         m2 m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8
         m7 m.xdut.xcore.xfold.xm7.msky130_fd_pr__pfet_01v8
         m9 m.xdut.xcore.xfold.xm9.msky130_fd_pr__pfet_01v8_lvt
-        dac m.xdut.xdac.xunit0.msky130_fd_pr__pfet_01v8
+        dac m.xdut.xdac.xm_unit0.msky130_fd_pr__pfet_01v8_lvt
     }]
     dict for {name value} $margins {
         puts "${name}_margin_v = $value"

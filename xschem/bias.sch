@@ -14,7 +14,7 @@ C {opin.sym} 900 -220 0 0 {name=p7 lab=IOTA}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=IDAC}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=2 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=16 L=1.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {reference diode, 10 uA} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=M2 W=2 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=M2 W=16 L=1.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -34,7 +34,7 @@ C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 240 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {10 uA to pmos master} 160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=M3 W=1 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=M3 W=8 L=1.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -44,7 +44,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 460 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {5 uA dac reference} 380 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=M4 W=4 L=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=M4 W=32 L=1.5 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -54,7 +54,7 @@ C {lab_pin.sym} 640 0 0 0 {name=l14 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 680 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {20 uA to VBP diode} 600 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M5 W=4 L=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M5 W=32 L=1.5 nf=16 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -64,7 +64,7 @@ C {lab_pin.sym} 860 0 0 0 {name=l18 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 900 30 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 0 0 1 {name=l20 sig_type=std_logic lab=VSS}
 T {20 uA to cascode replica} 820 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M6 W=4 L=1 nf=2 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1100 0 0 0 {name=M6 W=8 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -74,7 +74,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l22 sig_type=std_logic lab=PM}
 C {lab_pin.sym} 1120 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {pmos master, 10 uA} 1040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 W=20 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 W=152 L=1 nf=76 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -83,8 +83,8 @@ C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=PM}
 C {lab_pin.sym} 20 170 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {50 uA to rf_gm mirror} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 200 0 0 {name=M8 W=4 L=1 nf=2 mult=1
+T {190 uA to rf_gm mirror} -60 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 220 200 0 0 {name=M8 W=8 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -94,7 +94,7 @@ C {lab_pin.sym} 200 200 0 0 {name=l30 sig_type=std_logic lab=PM}
 C {lab_pin.sym} 240 170 0 1 {name=l31 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 200 0 1 {name=l32 sig_type=std_logic lab=VDD}
 T {10 uA to ota tail} 160 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=M9 W=10 L=1 nf=5 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 440 200 0 0 {name=M9 W=20 L=1 nf=10 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -104,7 +104,7 @@ C {lab_pin.sym} 420 200 0 0 {name=l34 sig_type=std_logic lab=PM}
 C {lab_pin.sym} 460 170 0 1 {name=l35 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 460 200 0 1 {name=l36 sig_type=std_logic lab=VDD}
 T {25 uA to quad replica} 380 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 200 0 0 {name=M10 W=8 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 660 200 0 0 {name=M10 W=16 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -114,12 +114,12 @@ C {lab_pin.sym} 640 200 0 0 {name=l38 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 680 170 0 1 {name=l39 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 680 200 0 1 {name=l40 sig_type=std_logic lab=VDD}
 T {one finger of M7 in fold_out} 600 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 880 200 0 0 {name=R1 W=0.35 L=21 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 200 0 0 {name=R1 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 170 0 1 {name=l41 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 230 0 1 {name=l42 sig_type=std_logic lab=CASTOP}
 C {lab_pin.sym} 860 200 0 0 {name=l43 sig_type=std_logic lab=VSS}
 T {sets Vsd of M7, 0.4 V} 820 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=M11 W=6 L=0.35 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 200 0 0 {name=M11 W=24 L=0.35 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1120 230 0 1 {name=l44 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1080 200 0 0 {name=l45 sig_type=std_logic lab=VCAS}
 C {lab_pin.sym} 1120 170 0 1 {name=l46 sig_type=std_logic lab=CASTOP}
 C {lab_pin.sym} 1120 200 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {one finger of cascode M9} 1040 245 0 0 0.2 0.2 {}
+T {one ninth of cascode M9} 1040 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=M12 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -10,7 +10,7 @@ C {opin.sym} 500 -220 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -500 -180 0 0 {name=p4 lab=IOTA}
 C {iopin.sym} -500 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -500 -100 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -200 0 0 {name=M3 W=4 L=1 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -200 0 0 {name=M3 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -18,8 +18,8 @@ C {lab_pin.sym} -80 -170 0 1 {name=l1 sig_type=std_logic lab=ND}
 C {lab_pin.sym} -120 -200 0 0 {name=l2 sig_type=std_logic lab=ND}
 C {lab_pin.sym} -80 -230 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {lvt, large W keeps ND high at slow -40 C} -30 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M4 W=4 L=1 nf=1 mult=1
+T {lvt, keeps ND high at slow -40 C, L=2 for matching} -30 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M4 W=8 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -28,7 +28,7 @@ C {lab_pin.sym} 80 -200 0 0 {name=l6 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 120 -230 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {matched to M3} 170 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -50 0 0 {name=M1 W=10 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -50 0 0 {name=M1 W=20 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -36,8 +36,8 @@ C {lab_pin.sym} -80 -80 0 1 {name=l9 sig_type=std_logic lab=ND}
 C {lab_pin.sym} -120 -50 0 0 {name=l10 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} -80 -20 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -80 -50 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {lvt, weak inversion for gm near 0.1 mS} -30 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -50 0 0 {name=M2 W=10 L=0.5 nf=1 mult=1
+T {lvt, 20/2 for gm near 0.1 mS and low offset} -30 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -50 0 0 {name=M2 W=20 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -54,7 +54,7 @@ C {lab_pin.sym} -180 70 0 1 {name=l17 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} -220 100 0 0 {name=l18 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} -180 130 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -180 100 0 1 {name=l20 sig_type=std_logic lab=VSS}
-T {IOTA diode} -130 80 0 0 0.15 0.15 {}
+T {IOTA diode, matched to M5} -130 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=M5 W=10 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -67,4 +67,4 @@ T {wide for low Vdsat with inputs at 0.81 V} 170 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -50 0 0 {name=C1 model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 -80 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 350 -20 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {dominant pole of the CM loop} 420 -70 0 0 0.15 0.15 {}
+T {4.1 pF, dominant pole of the CM loop} 420 -70 0 0 0.15 0.15 {}

@@ -43,39 +43,44 @@ C {lab_pin.sym} 860 0 0 0 {name=l13 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 900 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {gm 5 mS at 0.5 mA} 820 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M3 W=2 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M3 W=8 L=0.15 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1120 -30 0 1 {name=l16 sig_type=std_logic lab=IBRF}
+C {lab_pin.sym} 1120 -30 0 1 {name=l16 sig_type=std_logic lab=REFD}
 C {lab_pin.sym} 1080 0 0 0 {name=l17 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} 1120 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {one finger of M1, ratio 11} 1040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R2 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+T {4 fingers of M1, same model bin} 1040 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R4 W=1 L=6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l20 sig_type=std_logic lab=IBRF}
-C {lab_pin.sym} 0 230 0 1 {name=l21 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 0 230 0 1 {name=l21 sig_type=std_logic lab=REFD}
 C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {10 kohm, high vs gate at 2.45 GHz} -60 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 200 0 0 {name=R3 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+T {drops Vds of M3 to that of M1} -60 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 220 200 0 0 {name=R2 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 170 0 1 {name=l23 sig_type=std_logic lab=IBRF}
-C {lab_pin.sym} 220 230 0 1 {name=l24 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 220 230 0 1 {name=l24 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 200 200 0 0 {name=l25 sig_type=std_logic lab=VSS}
 T {10 kohm, high vs gate at 2.45 GHz} 160 245 0 0 0.2 0.2 {}
-C {capa.sym} 440 200 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 440 170 0 1 {name=l26 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 440 230 0 1 {name=l27 sig_type=std_logic lab=VSS}
-T {wire estimate} 380 245 0 0 0.2 0.2 {}
-C {capa.sym} 660 200 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 660 170 0 1 {name=l28 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 660 230 0 1 {name=l29 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 440 200 0 0 {name=R3 W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 440 170 0 1 {name=l26 sig_type=std_logic lab=IBRF}
+C {lab_pin.sym} 440 230 0 1 {name=l27 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 420 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
+T {10 kohm, high vs gate at 2.45 GHz} 380 245 0 0 0.2 0.2 {}
+C {capa.sym} 660 200 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 660 170 0 1 {name=l29 sig_type=std_logic lab=DP}
+C {lab_pin.sym} 660 230 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {wire estimate} 600 245 0 0 0.2 0.2 {}
-C {capa.sym} 880 200 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 880 170 0 1 {name=l30 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 880 230 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {capa.sym} 880 200 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 880 170 0 1 {name=l31 sig_type=std_logic lab=DN}
+C {lab_pin.sym} 880 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
 T {wire estimate} 820 245 0 0 0.2 0.2 {}
-C {capa.sym} 1100 200 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 170 0 1 {name=l32 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 1100 230 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {capa.sym} 1100 200 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1100 170 0 1 {name=l33 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 1100 230 0 1 {name=l34 sig_type=std_logic lab=VSS}
 T {wire estimate} 1040 245 0 0 0.2 0.2 {}
+C {capa.sym} 0 400 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 0 370 0 1 {name=l35 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 0 430 0 1 {name=l36 sig_type=std_logic lab=VSS}
+T {wire estimate} -60 445 0 0 0.2 0.2 {}

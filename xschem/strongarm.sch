@@ -12,7 +12,7 @@ C {ipin.sym} -1100 -140 0 0 {name=p5 lab=RST_N}
 C {opin.sym} 2400 -100 0 0 {name=p6 lab=DEC}
 C {iopin.sym} -1100 -60 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -1100 -20 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=10 L=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=12 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -20,8 +20,8 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=DP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
-T {20 um2 for 1.7 mV pair sigma} -60 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=10 L=2 nf=2 mult=1
+T {24 um2, pair sigma 1.6 mV} -60 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=12 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 130 150 0 0 {name=l10 sig_type=std_logic lab=CLKI}
 C {lab_pin.sym} 170 180 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 170 150 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {tail switch, short for fast start} 90 190 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M4 W=2 L=0.5 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 -150 0 0 {name=M4 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 20 -180 0 1 {name=l13 sig_type=std_logic lab=QP}
 C {lab_pin.sym} -20 -150 0 0 {name=l14 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 20 -120 0 1 {name=l15 sig_type=std_logic lab=DP}
 C {lab_pin.sym} 20 -150 0 1 {name=l16 sig_type=std_logic lab=VSS}
-T {L=0.5 keeps latch offset small} -60 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M5 W=2 L=0.5 nf=1 mult=1
+T {4 um2, a third of its offset reaches the input} -60 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=M5 W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -201,7 +201,7 @@ C {lab_pin.sym} -520 450 0 0 {name=l82 sig_type=std_logic lab=RSTB}
 C {lab_pin.sym} -480 480 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -480 450 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {unit inverter} -560 490 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M38 W=1 L=0.15 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 800 -600 0 0 {name=M38 W=0.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -209,8 +209,8 @@ C {lab_pin.sym} 820 -570 0 1 {name=l85 sig_type=std_logic lab=QPB}
 C {lab_pin.sym} 780 -600 0 0 {name=l86 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 820 -630 0 1 {name=l87 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 820 -600 0 1 {name=l88 sig_type=std_logic lab=VDD}
-T {small, equal load on QP and QN} 740 -560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=M39 W=0.5 L=0.15 nf=1 mult=1
+T {weak, trips only after regeneration} 740 -560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -450 0 0 {name=M39 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -218,8 +218,8 @@ C {lab_pin.sym} 820 -480 0 1 {name=l89 sig_type=std_logic lab=QPB}
 C {lab_pin.sym} 780 -450 0 0 {name=l90 sig_type=std_logic lab=QP}
 C {lab_pin.sym} 820 -420 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 -450 0 1 {name=l92 sig_type=std_logic lab=VSS}
-T {small, equal load on QP and QN} 740 -410 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M40 W=1 L=0.15 nf=1 mult=1
+T {trip near 0.63 V at slow} 740 -410 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -600 0 0 {name=M40 W=0.5 L=0.5 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -227,8 +227,8 @@ C {lab_pin.sym} 1220 -570 0 1 {name=l93 sig_type=std_logic lab=QNB}
 C {lab_pin.sym} 1180 -600 0 0 {name=l94 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 1220 -630 0 1 {name=l95 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -600 0 1 {name=l96 sig_type=std_logic lab=VDD}
-T {small, equal load on QP and QN} 1140 -560 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -450 0 0 {name=M41 W=0.5 L=0.15 nf=1 mult=1
+T {weak, trips only after regeneration} 1140 -560 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -450 0 0 {name=M41 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -236,7 +236,7 @@ C {lab_pin.sym} 1220 -480 0 1 {name=l97 sig_type=std_logic lab=QNB}
 C {lab_pin.sym} 1180 -450 0 0 {name=l98 sig_type=std_logic lab=QN}
 C {lab_pin.sym} 1220 -420 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 -450 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {small, equal load on QP and QN} 1140 -410 0 0 0.15 0.15 {}
+T {trip near 0.63 V at slow} 1140 -410 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 950 -600 0 0 {name=M42 W=1 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -1,0 +1,83 @@
+# cismix
+
+cismix is a 2.45 GHz low-IF double-balanced Gilbert downconversion mixer for
+SKY130, with a start-up offset calibration, for the Bluetooth-band receiver of
+a sensor-node chip. A tail-less common-source pair turns the RF voltage into
+current, an NMOS quad commutates it at the LO rate, and a folded-cascode stage
+passes the 2 MHz IF current through PMOS cascodes into res_high_po loads. PMOS
+sources supply the pair's bias at the fold nodes, so the loads carry only a
+small fold current and the conversion gain (2/π)·gm·RL is not bound by the
+IB·RL drop. A five-transistor OTA holds the output common mode at 0.5·VDD.
+After reset a StrongARM comparator reads the IF outputs and a
+successive-approximation search sets a 6-bit current-steering trim DAC at the
+fold nodes until the IF offset is nulled.
+
+```
+            VDD
+   ┌─────────┴──────────────────────────────┐
+   │  fold_out: M7/M8 sources, M9/M10 cascodes, RL, CM sense
+   │     FP ▲                  ▲ FN        │──── IFP, IFN ──► next stage
+   │        │   trim_dac ──────┤           │        │
+   │  lo_quad (M3..M6) ◄── LOP, LON        │   strongarm ──► DEC
+   │        ▲                  ▲           │        │
+   │  rf_gm (M1, M2, 100 Ω) ◄── RFP, RFN   │   sar_cal (d_cosim) ──► TRIM, DONE
+   │  bias ◄── IREF      cmfb_ota ──► VCMFB│
+   └────────────────────────────────────────┘
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 V to 1.98 V |
+| RFP, RFN | input | RF, 100 Ω differential termination, AC coupled |
+| LOP, LON | input | LO, 0 dBm from 50 Ω, AC coupled, high impedance |
+| IFP, IFN | output | IF, DC coupled, common mode 0.5·VDD |
+| IREF | input | 10 µA reference current sunk by the IP |
+| CLK | input | 10 MHz calibration clock, 1.8 V CMOS, 40 % to 60 % duty |
+| RST_N | input | active-low reset, asserted asynchronously |
+| DONE | output | high once the trim code is latched |
+| TRIM5 to TRIM0 | output | latched trim code |
+
+The subcircuit is `cismix` in spice/cismix.spice, with the ports in the order
+`RFP RFN LOP LON IFP IFN IREF CLK RST_N DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
+TRIM0 VDD VSS`. It includes the core from spice/mixer_core.spice and the seven
+leaf cells netlisted from xschem/.
+
+## Calibration
+
+RST_N low holds the trim code at 100000, DONE low and the comparator clock
+off. Two CLK rising edges after RST_N rises, the comparator enable rises on a
+falling edge, and the comparator then evaluates on every rising edge. The
+search takes each decision on the falling edge and sets the next trial bit. The
+trials of bits 4, 3 and 2 get one more clock cycle to settle, and the decision
+of that cycle is not used. A half-LSB source is steered to FN during the
+search, so the final residual lies within ±½ LSB once it is switched off.
+After the sixth decision DONE rises and the comparator clock stops, so the
+comparator puts no kickback on the IF outputs in normal operation. The search
+takes 12 CLK cycles from the release of RST_N.
+
+## Tools and set-up
+
+The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Verilator,
+tclsh 8.6 with tcllib, GNU make and the SKY130 kit under `PDK_ROOT`. The
+sign-off is made by the `signoff` command installed on the machine. Its last
+line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item is listed in signoff/pending.
+
+| command | what it does |
+|---|---|
+| `make` | netlists the leaves, builds the search library and runs the typical benches |
+| `bash .ci/run` | installs the packages, builds everything, runs the Tcl tests and `signoff run` on every configuration in signoff/ |
+
+`make check` runs only the measurement tests (`tclsh tests/all.tcl`).
+
+## Documents
+
+doc/design_review.rst holds the review of the plan, doc/design_notes.rst the
+design failures met and their fixes, and doc/ci_time.rst the CPU time of the
+sign-off runs.
