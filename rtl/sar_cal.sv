@@ -21,6 +21,9 @@ module sar_cal (
     logic [5:0] code;
     logic [5:0] trial;
     logic       settling;
+    logic       half_q;
+    logic       enable_q;
+    logic       done_q;
 
     // reset synchroniser
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -42,21 +45,21 @@ module sar_cal (
             code     <= 6'b100000;
             trial    <= 6'b100000;
             settling <= 1'b0;
-            HALF     <= 1'b0;
-            CMP_EN   <= 1'b0;
-            DONE     <= 1'b0;
+            half_q   <= 1'b0;
+            enable_q <= 1'b0;
+            done_q   <= 1'b0;
         end else begin
             case (state)
                 IDLE: begin
                     if (released) begin
-                        state <= ARM;
-                        HALF  <= 1'b1;
+                        state  <= ARM;
+                        half_q <= 1'b1;
                     end
                 end
 
                 ARM: begin
-                    state  <= SEARCH;
-                    CMP_EN <= 1'b1;
+                    state    <= SEARCH;
+                    enable_q <= 1'b1;
                 end
 
                 SEARCH: begin
@@ -69,10 +72,10 @@ module sar_cal (
                         trial    <= trial >> 1;
                         settling <= |trial[5:3];
                         if (trial[0]) begin
-                            state  <= LOCKED;
-                            HALF   <= 1'b0;
-                            CMP_EN <= 1'b0;
-                            DONE   <= 1'b1;
+                            state    <= LOCKED;
+                            half_q   <= 1'b0;
+                            enable_q <= 1'b0;
+                            done_q   <= 1'b1;
                         end
                     end
                 end
@@ -82,6 +85,13 @@ module sar_cal (
         end
     end
 
-    assign TRIM = code;
+    // Hold the reset values on the outputs while RST_N is low. A simulator
+    // only runs the asynchronous reset on a falling edge, so a reset that is
+    // already low at time zero would otherwise leave the outputs at their
+    // power-up values until the first clock edge.
+    assign TRIM   = RST_N ? code : 6'b100000;
+    assign HALF   = RST_N & half_q;
+    assign CMP_EN = RST_N & enable_q;
+    assign DONE   = RST_N & done_q;
 
 endmodule

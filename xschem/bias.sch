@@ -139,11 +139,11 @@ C {lab_pin.sym} -20 400 0 0 {name=l49 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 20 430 0 1 {name=l50 sig_type=std_logic lab=LOREF}
 C {lab_pin.sym} 20 400 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {quad replica, 1/10 of M3} -60 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=R2 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 220 400 0 0 {name=R2 W=0.35 L=10 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 220 370 0 1 {name=l52 sig_type=std_logic lab=LOREF}
 C {lab_pin.sym} 220 430 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 400 0 0 {name=l54 sig_type=std_logic lab=VSS}
-T {sets pair Vds, 0.4 V} 160 445 0 0 0.2 0.2 {}
+T {sets pair Vds, 0.27 V at rest} 160 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 440 400 0 0 {name=R3 W=0.35 L=150 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 370 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 440 430 0 1 {name=l56 sig_type=std_logic lab=VCMREF}
