@@ -1,0 +1,30 @@
+Design notes
+============
+
+Each entry is a design failure met while building cismix, with its cause and
+the fix. All runs named here are schematic simulations with the kit's models.
+
+Common-mode OTA mirror at slow
+------------------------------
+
+A first cmfb_ota with a pfet_01v8 mirror of 2/1 µm put the mirror node at
+0.29 V at slow and -40 °C, which pushed the input device into triode. The
+mirror devices are now pfet_01v8_lvt of 8/2 µm.
+
+Common-mode error of the first OTA
+----------------------------------
+
+With 10/0.5 µm inputs the common-mode error had a sigma of about 4 mV over 10
+mismatch seeds. Inputs of 20/2 µm and a mirror of 8/2 µm bring it to about
+1.6 mV, and the phase margin of the loop stays above 65° at every corner.
+
+Trim DAC settling with a differential load
+------------------------------------------
+
+With 2 pF between the IF outputs as well as 2 pF from each output to VSS, each
+side sees 4.3 pF and the output time constant is about 21 ns at slow. A
+16-unit step of the DAC then leaves 12.3 mV of a 78 mV step 40 ns after the
+code changes, against 2.5 mV with 2.3 pF per side (DAC step bench at slow,
+-40 °C, trim_dac schematic into 5 kΩ and the stated capacitance). The trials
+of bits 4, 3 and 2 therefore get one more clock cycle before they are decided,
+and every bench carries the heavier load.
