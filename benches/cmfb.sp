@@ -2,7 +2,7 @@ cismix output common-mode loop gain
 .include $ROOT/spice/mixer_core.spice
 
 * the blocks of cismix, with the loop opened at the OTA output
-xcore rfp rfn lop lon ifp ifn fp fn ibrf vlo vbp vcas vcmfb cms vdd 0 mixer_core
+xcore rfp rfn lop lon ifp ifn fp fn ibrf vlo vbp vcmfb vcas cms vdd 0 mixer_core
 xbias iref ibrf vbp vcas vlo vcmref iota idac vdd 0 bias
 xota cms vcmref otaout iota vdd 0 cmfb_ota
 xdac vdd 0 0 0 0 0 0 fp fn idac vdd 0 trim_dac

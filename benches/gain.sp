@@ -40,7 +40,7 @@ save @m.xdut.xcore.xgm.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xcore.xgm.xm2.m
 save @m.xdut.xcore.xfold.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xcore.xfold.xm7.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xcore.xfold.xm9.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xcore.xfold.xm9.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xdac.xm_unit0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xdac.xm_unit0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-tran 5p 1u 500n 10p
+tran 5p 1u 499n 10p
 meas tran supply_a avg i(vdd) from=500n to=1u
 let power_mw = -1000 * supply_a * v(vdd)[0]
 echo "power_mw = $&power_mw"

@@ -40,14 +40,15 @@ proc mixer::conversion {data} {
 }
 
 # least vds - vdsat of each device over the window; BSIM4 reports both
-# in the device's own polarity, so PMOS figures need no sign change
+# in the device's own polarity, so PMOS figures need no sign change, and
+# ngspice names a saved device quantity v(@device[name])
 proc mixer::margins {data devices} {
     variable window
     lassign $window t0 t1
     set time [raw::vector $data time]
     set result [dict create]
     dict for {name path} $devices {
-        set margin [signal::difference [raw::vector $data "@$path\[vds\]"] [raw::vector $data "@$path\[vdsat\]"]]
+        set margin [signal::difference [raw::vector $data "v(@$path\[vds\])"] [raw::vector $data "v(@$path\[vdsat\])"]]
         dict set result $name [signal::minimum $time $margin $t0 $t1]
     }
     return $result

@@ -54,7 +54,7 @@ proc cases::margin_sample {least_m1 least_m2 t} {
 }
 
 proc cases::margins {path least_m1 least_m2} {
-    write_raw $path {@m1[vds] @m1[vdsat] @m2[vds] @m2[vdsat]} 1e-9 1e-6 \
+    write_raw $path {v(@m1[vds]) v(@m1[vdsat]) v(@m2[vds]) v(@m2[vdsat])} 1e-9 1e-6 \
         [list cases::margin_sample $least_m1 $least_m2]
 }
 
