@@ -28,3 +28,13 @@ code changes, against 2.5 mV with 2.3 pF per side (DAC step bench at slow,
 -40 °C, trim_dac schematic into 5 kΩ and the stated capacitance). The trials
 of bits 4, 3 and 2 therefore get one more clock cycle before they are decided,
 and every bench carries the heavier load.
+
+Common-mode loop phase margin at fast and cold
+----------------------------------------------
+
+With 4.1 pF at the OTA output the common-mode loop crossed 0 dB at 6.0 MHz
+with 44.3° of phase margin at the fast corner and -40 °C (cmfb bench). The
+CMFB part of fold_out has a gm of about 0.31 mS rather than the planned
+0.25 mS, because its range must reach 110 µA at every corner. The OTA
+capacitor is now 60 × 60 µm (about 7.3 pF at typical), which moves the
+crossover to 3.7 MHz and gives 60.4° there.
