@@ -1,0 +1,58 @@
+CI time
+=======
+
+The sign-off configuration signoff/cismix.toml runs the five benches of the
+schematic at three corners. The gain, s11, cmfb and startup rows run each
+corner at -40 °C and 85 °C, the gain_typical and power rows add the typical
+corner at 27 °C, and the calibration rows run 10 mismatch samples at each
+corner. Every ngspice run uses one thread.
+
+Measured CPU time
+-----------------
+
+Each figure is the user CPU time of one ngspice run of the deck that
+`signoff sim` wrote, rerun alone with `/usr/bin/time` on this machine (8
+cores).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - CPU time
+   * - cal, slow corner, sample 1 (1.7 µs transient, d_cosim)
+     - 88 s
+   * - gain, typical corner (1 µs transient)
+     - 97 s
+   * - startup, slow corner at -40 °C (4 µs transient, no LO)
+     - 3.2 s
+   * - cmfb, fast corner at -40 °C (op and AC)
+     - 1.2 s
+   * - s11, fast corner at -40 °C (op and AC)
+     - 1.3 s
+
+Projection
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU time
+   * - cal
+     - 30
+     - 44 min
+   * - gain
+     - 7
+     - 11 min
+   * - startup, cmfb, s11
+     - 18
+     - 0.5 min
+   * - planted fault dc_block_small (gain at typical)
+     - 1
+     - 1.6 min
+
+The total is about 57 CPU minutes, so about 8 minutes of simulation on 8
+cores, plus the Tcl post steps (about 2 s for each gain or cal run) and the
+build. The measured time of the whole CI is given below once `.ci/run` has
+been run on a fresh clone.
