@@ -21,13 +21,14 @@ mismatch seeds. Inputs of 20/2 µm and a mirror of 8/2 µm bring it to about
 Trim DAC settling with a differential load
 ------------------------------------------
 
-With 2 pF between the IF outputs as well as 2 pF from each output to VSS, each
-side sees 4.3 pF and the output time constant is about 21 ns at slow. A
-16-unit step of the DAC then leaves 12.3 mV of a 78 mV step 40 ns after the
-code changes, against 2.5 mV with 2.3 pF per side (DAC step bench at slow,
--40 °C, trim_dac schematic into 5 kΩ and the stated capacitance). The trials
-of bits 4, 3 and 2 therefore get one more clock cycle before they are decided,
-and every bench carries the heavier load.
+With 2 pF between the IF outputs as well as 2 pF from each output to VSS, the
+differential time constant at slow is about four times that of the plan. A
+16-unit step of the DAC (code 100000 to 110000) leaves 9.7 mV of a 53 mV step
+40 ns after the code changes, against 0.4 mV without the 2 pF across
+(`signoff sim signoff/cismix.toml dac_step --corner slow`, schematic). The
+trials of bits 4, 3 and 2 therefore get one more clock cycle and are decided
+140 ns after the code changes, when 0.13 mV is left. Every bench carries the
+heavier load.
 
 Common-mode loop phase margin at fast and cold
 ----------------------------------------------

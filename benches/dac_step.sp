@@ -1,0 +1,50 @@
+cismix trim DAC step at the IF outputs
+.include $ROOT/spice/mixer_core.spice
+
+* two copies of the output path: the next stage with and without 2 pF across
+xcore_a 0 0 0 0 ifp_a ifn_a fp_a fn_a ibrf_a vlo_a vbp_a vcmfb_a vcas_a cms_a vdd 0 mixer_core
+xbias_a iref_a ibrf_a vbp_a vcas_a vlo_a vcmref_a iota_a idac_a vdd 0 bias
+xota_a cms_a vcmref_a vcmfb_a iota_a vdd 0 cmfb_ota
+xdac_a d5 d4 0 0 0 0 0 fp_a fn_a idac_a vdd 0 trim_dac
+iref_a 0 iref_a 10u
+cifp_a ifp_a 0 2p
+cifn_a ifn_a 0 2p
+cif_a ifp_a ifn_a 2p
+rif_a ifp_a ifn_a 50k
+
+xcore_b 0 0 0 0 ifp_b ifn_b fp_b fn_b ibrf_b vlo_b vbp_b vcmfb_b vcas_b cms_b vdd 0 mixer_core
+xbias_b iref_b ibrf_b vbp_b vcas_b vlo_b vcmref_b iota_b idac_b vdd 0 bias
+xota_b cms_b vcmref_b vcmfb_b iota_b vdd 0 cmfb_ota
+xdac_b d5 d4 0 0 0 0 0 fp_b fn_b idac_b vdd 0 trim_dac
+iref_b 0 iref_b 10u
+cifp_b ifp_b 0 2p
+cifn_b ifn_b 0 2p
+rif_b ifp_b ifn_b 50k
+
+vdd vdd 0 {vdd}
+
+* code 100000 to 110000 at 100 ns, with the edges of the logic's drivers
+vd5 d5 0 {vdd}
+vd4 d4 0 pulse(0 {vdd} 100n 200p 200p 1 2)
+
+.control
+set num_threads=1
+tran 50p 400n
+let step_a = v(ifp_a) - v(ifn_a)
+let step_b = v(ifp_b) - v(ifn_b)
+meas tran start_a find step_a at=100n
+meas tran after40_a find step_a at=140n
+meas tran after140_a find step_a at=240n
+meas tran final_a find step_a at=400n
+meas tran after40_b find step_b at=140n
+meas tran final_b find step_b at=400n
+let step_mv = 1000 * (final_a - start_a)
+let residual_40ns_mv = 1000 * (final_a - after40_a)
+let residual_140ns_mv = 1000 * (final_a - after140_a)
+let residual_40ns_plain_mv = 1000 * (final_b - after40_b)
+print step_mv
+print residual_40ns_mv
+print residual_140ns_mv
+print residual_40ns_plain_mv
+.endc
+.end
