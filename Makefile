@@ -1,5 +1,5 @@
 CELLS := rf_gm lo_quad fold_out cmfb_ota trim_dac strongarm bias
-BENCHES := gain s11 cal cmfb startup
+BENCHES := gain s11 cal cmfb startup dac_step
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG := signoff/cismix.toml

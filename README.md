@@ -27,7 +27,32 @@ fold nodes until the IF offset is nulled.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from a simulation of the schematic (xschem leaves and the
+SPICE parents, no layout yet) with the kit's models, made on this machine with
+`signoff sim signoff/cismix.toml BENCH --corner CORNER` for the bench and
+corner named. Each corner runs at its own temperature (typical 27 °C, slow
+-40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these is
+given. Calibration figures are the worst of 10 fixed-seed mismatch samples.
+
+| figure | limit | typical | slow | fast | bench |
+|---|---|---|---|---|---|
+| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.6 (19.1 at 85 °C) | 19.5 | 18.1 | gain |
+| supply power (mW) | ≤ 10 | 3.03 | 2.50 | 3.60 | gain |
+| S11 at 2.45 GHz (dB) | ≤ -10 | -35.0 | -22.8 | -21.7 | s11 |
+| offset after trim, worst sample (mV) | ≤ 15 | 4.3 | 3.6 | 7.7 | cal |
+| calibration cycles | ≤ 16 | 12 | 12 | 12 | cal |
+| trim code over the samples | | 27 to 38 | 27 to 39 | 27 to 38 | cal |
+| offset before trim, sigma (mV) | ≤ 40, stretch | 15.7 | 17.1 | 14.0 | cal |
+| CM loop phase margin (°) | ≥ 45 | 64.0 | 69.4 | 60.4 | cmfb |
+| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 5.0 | 3.6 | 6.5 | startup |
+| least Vds - Vdsat of M1, M2 (V) | > 0 | 0.15 | 0.15 | 0.16 | gain |
+| least Vsd - Vsat of M7, M9, DAC unit (V) | > 0 | 0.22 | 0.14 | 0.19 | gain |
+| OTA tail Vds - Vdsat (V) | > 0 | 0.23 | 0.13 | 0.32 | cmfb |
+
+The calibration search takes DONE high at 1.46 µs in every sample, 12 CLK
+cycles after RST_N is released at 255 ns. The model rows (gain agreement and
+the compression point), the logic rows and the extracted layout are not built
+yet and stand in signoff/pending, which `make test` prints.
 
 ## Ports
 
