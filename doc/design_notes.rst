@@ -39,3 +39,77 @@ CMFB part of fold_out has a gm of about 0.31 mS rather than the planned
 0.25 mS, because its range must reach 110 µA at every corner. The OTA
 capacitor is now 60 × 60 µm (about 7.3 pF at typical), which moves the
 crossover to 3.7 MHz and gives 60.4° there.
+
+Kit model bin with a negative Dsub
+----------------------------------
+
+nfet_01v8 at W of 4 µm with two fingers and L between 0.8 µm and 1.05 µm
+falls into a model bin whose Dsub is negative, and ngspice stops. The NMOS
+mirrors of bias use L of 1.5 µm with every device at least 8 µm wide, and the
+comparator's latch devices use one finger.
+
+Mirror ratio of the RF pair
+---------------------------
+
+The first rf_gm mirror reference sat in another model bin than M1 and M2
+(the kit bins by total width) and at twice their Vds, so the pair current
+moved by 10 % over the corners. The reference is now 8 µm in four fingers of
+the same 2 µm finger width as the pair, with a res_high_po in its drain that
+brings its Vds down to that of the pair. The ratio stays within 2.69 to 2.83
+against 2.75.
+
+Gain lost at the fold node
+--------------------------
+
+The first core gave 17.6 dB at typical. At the fold node the cascode's input
+resistance of about 820 Ω competed with about 1.5 kΩ of shunt from M7's output
+resistance, the CMFB part and the quad drains. M9 and M10 were made four times
+wider and M7 and M8 moved to L of 1 µm, which gives 19.6 dB.
+
+Common-mode loop at a rail with the LO running
+----------------------------------------------
+
+The LO raises the pair's average Vds from 0.31 V to 0.43 V and its current by
+about 8 %, so the fixed part of M7 and M8 first left the CMFB part no room at
+fast and -40 °C. The LO bias resistor and the fixed part (30 units of the VBP
+diode) were retuned so that the OTA output stays 0.63 V or more from either
+rail at every corner (startup bench).
+
+LO gate bias
+------------
+
+The plan asks for an LO gate bias from a replica of the quad over the pair. A
+diode-connected pair replica at L of 0.15 µm has a Vth of about 0.73 V at
+slow, which would put VLO near 1.7 V. The replica in bias is one quad device
+over a res_high_po instead, and the gain bench shows the pair at least 0.15 V
+from triode over the LO period at every corner.
+
+Comparator with memory
+----------------------
+
+The first strongarm drove the SR latch's NAND gates from the latch nodes
+directly. Their load depended on the previous decision, so a ±1 mV input gave
+the previous answer. Two inverters on each side now buffer the latch nodes.
+
+Comparator glitches at slow and cold
+------------------------------------
+
+At slow and -40 °C both latch nodes sagged to about 0.6 V before
+regenerating and tripped both buffers, which gave a pulse on DEC. The first
+buffer inverters now have a low trip point (weak 0.5/0.5 µm PMOS). The delay
+from CLK to DEC at slow rose from 2.5 ns to 7.6 ns, well inside the 40 ns low
+phase.
+
+Comparator input pair size
+--------------------------
+
+Input devices of about 10 µm² gave an offset sigma of about 2.4 mV from the
+kit's mismatch models. The pair is now 36 µm² per device, and 24 seeds at
+typical gave 1.7 mV.
+
+Search outputs at time zero
+---------------------------
+
+When RST_N is low from time zero the RTL never sees a falling reset edge, and
+the outputs of sar_cal sat at 000000 until the first CLK edge. The outputs are
+now held at their reset values while RST_N is low.
