@@ -2,7 +2,11 @@ Design notes
 ============
 
 Each entry is a design failure met while building cismix, with its cause and
-the fix. All runs named here are schematic simulations with the kit's models.
+the fix. Every figure is from a schematic simulation with the kit's models.
+Where a bench of signoff/cismix.toml made it, the bench is named. The other
+figures come from block benches run during design, which are not kept in the
+project, and the figures of the first core came with a behavioural stand-in
+for the common-mode loop.
 
 Common-mode OTA mirror at slow
 ------------------------------
