@@ -54,5 +54,13 @@ Projection
 
 The total is about 57 CPU minutes, so about 8 minutes of simulation on 8
 cores, plus the Tcl post steps (about 2 s for each gain or cal run) and the
-build. The measured time of the whole CI is given below once `.ci/run` has
-been run on a fresh clone.
+build. The dac_step bench carries no row, so `signoff run` does not run it.
+
+Measured CI
+-----------
+
+`bash .ci/run` on a fresh clone with an empty HOME took 13 min 17 s of wall
+time and 71.8 min of user CPU time on this machine, including the package
+installation, the build, the Tcl tests and `signoff run`. Within it the spec
+check took 665 s and the planted fault 114 s. This is well inside the 30
+minutes that CI aims at.

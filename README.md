@@ -33,6 +33,8 @@ SPICE parents, no layout yet) with the kit's models, made on this machine with
 corner named. Each corner runs at its own temperature (typical 27 °C, slow
 -40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these is
 given. Calibration figures are the worst of 10 fixed-seed mismatch samples.
+The worst figure of every row was the same in the CI run of
+`signoff run signoff/cismix.toml` on a fresh clone (its spec/table.md).
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
