@@ -24,8 +24,10 @@ rif_b ifp_b ifn_b 50k
 vdd vdd 0 {vdd}
 
 * code 100000 to 110000 at 100 ns, with the edges of the logic's drivers
-vd5 d5 0 {vdd}
-vd4 d4 0 pulse(0 {vdd} 100n 200p 200p 1 2)
+vd5 d5s 0 {vdd}
+vd4 d4s 0 pulse(0 {vdd} 100n 200p 200p 1 2)
+rd5 d5s d5 50
+rd4 d4s d4 50
 
 .control
 set num_threads=1

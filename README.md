@@ -98,10 +98,13 @@ that every failing item is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaves, builds the search library and runs the typical benches |
-| `bash .ci/run` | installs the packages, builds everything, runs the Tcl tests and `signoff run` on every configuration in signoff/ |
+| `make` | netlists the leaves, builds the search library and runs every bench at the typical corner |
+| `make test` | builds everything, runs the Tcl tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`make check` runs only the measurement tests (`tclsh tests/all.tcl`).
+`bash .ci/run` installs the Debian packages that the build needs (make, git,
+tcl, tcllib and g++ for the Verilator library) and then calls `make test`.
+The slow-corner DAC step of the design review is
+`signoff sim signoff/cismix.toml dac_step --corner slow`.
 
 ## Documents
 
