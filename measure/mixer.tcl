@@ -57,7 +57,7 @@ proc mixer::margins {data devices} {
 # offset before and after trim, search length and final code
 proc mixer::calibration {data} {
     set time [raw::vector $data time]
-    set supply [signal::at $time [raw::vector $data v(vdd)] [lindex $time end]]
+    set supply [lindex [raw::vector $data v(vdd)] end]
     set half [expr {$supply / 2.0}]
     set offset [differential $data v(ifp) v(ifn)]
 
@@ -78,7 +78,7 @@ proc mixer::calibration {data} {
 
     set code 0
     foreach bit {5 4 3 2 1 0} {
-        set level [signal::at $time [raw::vector $data v(trim$bit)] [lindex $time end]]
+        set level [lindex [raw::vector $data v(trim$bit)] end]
         set code [expr {2 * $code + ($level > $half)}]
     }
 

@@ -6,9 +6,9 @@ set failed 0
 set broken {}
 
 foreach path [lsort [glob -directory $here *.test]] {
-    set status [catch {exec tclsh $path 2>@1} output]
+    catch {exec tclsh $path 2>@1} output
     puts $output
-    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> total pass skip fail]} {
+    if {![regexp {Total\s+\d+\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> pass skip fail]} {
         lappend broken [file tail $path]
         continue
     }
