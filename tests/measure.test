@@ -71,18 +71,21 @@ test calibration-3 {a search without DONE fails} -body {
 } -returnCodes error -match glob -result {DONE never rises*}
 
 # bad input
+cases::garbled [file join $work garbled.raw]
+cases::truncated [file join $work truncated.raw]
+
 test raw-1 {a missing raw file fails} -body {
     catch {raw::read [file join $work absent.raw]} message options
     list [dict get $options -errorcode] [string match {*not found} $message]
 } -result {{RAW MISSING} 1}
 
 test raw-2 {a garbled value fails} -body {
-    catch {raw::read [file join $root tests cases garbled.raw]} message options
+    catch {raw::read [file join $work garbled.raw]} message options
     list [dict get $options -errorcode] [string match {*is not a number} $message]
 } -result {{RAW GARBLED} 1}
 
 test raw-3 {a file cut short fails} -body {
-    catch {raw::read [file join $root tests cases truncated.raw]} message options
+    catch {raw::read [file join $work truncated.raw]} message options
     list [dict get $options -errorcode] [string match {*cut short} $message]
 } -result {{RAW GARBLED} 1}
 
@@ -100,7 +103,7 @@ test post-1 {the gain script exits non-zero without its raw file} -body {
 test post-2 {the calibration script exits non-zero on a garbled raw file} -body {
     set garbled [file join $work garbled]
     file mkdir $garbled
-    file copy -force [file join $root tests cases garbled.raw] [file join $garbled cal.raw]
+    file copy -force [file join $work garbled.raw] [file join $garbled cal.raw]
     set code [catch {exec env SIGNOFF_DIR=$garbled tclsh [file join $root measure cal_post.tcl] 2>@1} message]
     list $code [string match {*not a number*} $message]
 } -result {1 1}

@@ -77,3 +77,50 @@ proc cases::calibration {path before after done_time code} {
     write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)} \
         1e-9 1.7e-6 [list cases::calibration_sample $before $after $done_time $code]
 }
+
+# a transient whose second point holds letters in a number
+proc cases::garbled {path} {
+    set channel [open $path w]
+    puts -nonewline $channel {Title: cut and damaged transient
+Date: none
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+	0	time	time
+	1	v(ifp)	voltage
+	2	v(ifn)	voltage
+Values:
+ 0	0.000000e+00
+	9.000000e-01
+	9.000000e-01
+ 1	1.000000e-09
+	9.01OOOOe-01
+	8.990000e-01
+}
+    close $channel
+}
+
+# a transient that stops in the middle of its second point
+proc cases::truncated {path} {
+    set channel [open $path w]
+    puts -nonewline $channel {Title: transient cut short
+Date: none
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 3
+Variables:
+	0	time	time
+	1	v(ifp)	voltage
+	2	v(ifn)	voltage
+Values:
+ 0	0.000000e+00
+	9.000000e-01
+	9.000000e-01
+ 1	1.000000e-09
+	9.010000e-01
+}
+    close $channel
+}
