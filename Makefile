@@ -1,7 +1,8 @@
 CELLS := rf_gm lo_quad fold_out cmfb_ota trim_dac strongarm bias
+CORE_LEAVES := rf_gm lo_quad fold_out
 BENCHES := gain s11 cal cmfb startup dac_step
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/mixer_core.spice
 CONFIG := signoff/cismix.toml
 
 .PHONY: all build netlists cosim typical check test signoff clean
@@ -19,6 +20,9 @@ build/netlist/%.spice: xschem/%.sch
 	xschem --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -n -s -q -x -o $(@D) $<
 	sed -i -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	grep -q '^\.subckt $* ' $@
+
+build/netlist/mixer_core.spice: spice/mixer_core.spice $(CORE_LEAVES:%=build/netlist/%.spice)
+	cat $^ > $@
 
 include rtl/cosim.mk
 

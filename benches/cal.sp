@@ -1,5 +1,4 @@
 cismix offset calibration
-.include $ROOT/spice/mixer_core.spice
 .include $ROOT/spice/cismix.spice
 
 xdut rfp rfn lop lon ifp ifn iref clk rst_n done trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cismix

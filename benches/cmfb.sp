@@ -1,5 +1,4 @@
 cismix output common-mode loop gain
-.include $ROOT/spice/mixer_core.spice
 
 * the blocks of cismix, with the loop opened at the OTA output
 xcore rfp rfn lop lon ifp ifn fp fn ibrf vlo vbp vcmfb vcas cms vdd 0 mixer_core

@@ -1,5 +1,4 @@
 cismix trim DAC step at the IF outputs
-.include $ROOT/spice/mixer_core.spice
 
 * two copies of the output path: the next stage with and without 2 pF across
 xcore_a 0 0 0 0 ifp_a ifn_a fp_a fn_a ibrf_a vlo_a vbp_a vcmfb_a vcas_a cms_a vdd 0 mixer_core
