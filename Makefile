@@ -25,6 +25,7 @@ build/netlist/mixer_core.spice: spice/mixer_core.spice $(CORE_LEAVES:%=build/net
 	cat $^ > $@
 
 include rtl/cosim.mk
+include runs/crossings.mk
 
 cosim: build/cosim/sar_cal_cosim.so
 
