@@ -76,8 +76,9 @@ Common-mode loop at a rail with the LO running
 The LO raises the pair's average Vds from 0.31 V to 0.43 V and its current by
 about 8 %, so the fixed part of M7 and M8 first left the CMFB part no room at
 fast and -40 °C. The LO bias resistor and the fixed part (30 units of the VBP
-diode) were retuned so that the OTA output stays 0.63 V or more from either
-rail at every corner (startup bench).
+diode) were retuned so that the OTA output stays at least 0.51 V from either
+rail at every corner, the least at slow and -40 °C (`signoff sim
+signoff/cismix.toml startup --corner slow`, schematic).
 
 LO gate bias
 ------------
