@@ -9,7 +9,7 @@ CONFIG := signoff/cismix.toml
 
 all: typical
 
-build: netlists cosim
+build: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,7 @@ build/netlist/mixer_core.spice: spice/mixer_core.spice $(CORE_LEAVES:%=build/net
 	cat $^ > $@
 
 include rtl/cosim.mk
+include layout/layout.mk
 
 cosim: build/cosim/sar_cal_cosim.so
 

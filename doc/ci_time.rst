@@ -64,3 +64,16 @@ time and 71.8 min of user CPU time on this machine, including the package
 installation, the build, the Tcl tests and `signoff run`. Within it the spec
 check took 665 s and the planted fault 114 s. This is well inside the 30
 minutes that CI aims at.
+
+Drawn core
+----------
+
+signoff/mixer_core.toml runs core_gain, the gain case with the extracted core,
+at three corners and two temperatures, six runs in all. The extracted core has
+one transistor for each finger (242 in all), so one run of this deck took 284 s
+of user CPU time at the typical corner and 85 °C, rerun alone as above, against
+97 s for the schematic gain run. The six runs add about 28 CPU minutes, or
+about 4 minutes on 8 cores, to the projection above. Its planted fault is
+caught by LVS in a few seconds. The whole
+`signoff run signoff/mixer_core.toml -j 2` took 16 min 9 s of wall time and
+32.1 min of user CPU time on this machine while other jobs shared it.

@@ -2,8 +2,9 @@ Design notes
 ============
 
 Each entry is a design failure met while building cismix, with its cause and
-the fix. Every figure is from a schematic simulation with the kit's models.
-Where a bench of signoff/cismix.toml made it, the bench is named. The other
+the fix. Every figure is from a schematic simulation with the kit's models,
+unless the entry says that it comes from the extracted layout. Where a bench of
+signoff/cismix.toml or signoff/mixer_core.toml made it, the bench is named. The other
 figures come from block benches run during design, which are not kept in the
 project, and the figures of the first core came with a behavioural stand-in
 for the common-mode loop.
@@ -117,3 +118,33 @@ Search outputs at time zero
 When RST_N is low from time zero the RTL never sees a falling reset edge, and
 the outputs of sar_cal sat at 000000 until the first CLK edge. The outputs are
 now held at their reset values while RST_N is low.
+
+Termination resistor body
+-------------------------
+
+Magic's res_high_po generator draws the body 0.16 µm shorter than the length
+it is given. R1 of rf_gm at 0.5 µm came out with a body 0.34 µm long, which
+fails the 0.35 µm minimum width of a p+ poly resistor in Magic's DRC. R1 is
+now 0.51 µm long in the schematic and the layout, which adds about 0.6 Ω to
+the 100 Ω termination.
+
+Gain lost in the drawn core
+---------------------------
+
+The first extraction of the drawn core gave 19.08 dB at the typical corner and
+85 °C (core_gain, extracted), against 19.31 dB for the schematic without wire
+estimates (`signoff sim signoff/cismix.toml gain --corner typical --at
+temp=85`). The extracted deck was rerun with parasitic capacitors removed, in
+runs that are not kept in the project. It gave 19.50 dB with none of them,
+19.32 dB without those on the four gate nets and 19.27 dB without those on
+the quad sources DP and DN.
+
+The DC blocks and LO couplers had their bottom plates on the gates, which
+left about 14 fF to ground on each gate, most of it from the plate, in a
+divider with the 0.8 pF coupling capacitor. The four capacitors are now turned so that their bottom
+plates load the RF and LO pins, which are driven through 50 Ω and 25 Ω, and
+each gate is left with about 6 fF to ground. Each quad source also lost one
+of its two metal3 risers from the pair, which leaves about 23 fF on DP and on
+DN, most of it inside the pair and quad rows. The extracted core now gives
+19.20 dB at typical and 85 °C, 0.11 dB below the schematic.
+

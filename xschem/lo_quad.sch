@@ -13,13 +13,13 @@ C {opin.sym} 900 -250 0 0 {name=p6 lab=ON}
 C {ipin.sym} -400 -220 0 0 {name=p7 lab=VLO}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=LOP}
-C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=GLP}
-T {lo coupling, 0.8 pF} -60 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=GLP}
+C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=LOP}
+T {lo coupling, 0.8 pF, bottom plate on the pin} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 0 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=LON}
-C {lab_pin.sym} 220 30 0 1 {name=l4 sig_type=std_logic lab=GLN}
-T {lo coupling, 0.8 pF} 160 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -30 0 1 {name=l3 sig_type=std_logic lab=GLN}
+C {lab_pin.sym} 220 30 0 1 {name=l4 sig_type=std_logic lab=LON}
+T {lo coupling, 0.8 pF, bottom plate on the pin} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 440 0 0 0 {name=R1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 440 -30 0 1 {name=l5 sig_type=std_logic lab=VLO}
 C {lab_pin.sym} 440 30 0 1 {name=l6 sig_type=std_logic lab=GLP}
@@ -70,19 +70,3 @@ C {lab_pin.sym} 200 200 0 0 {name=l24 sig_type=std_logic lab=GLP}
 C {lab_pin.sym} 240 230 0 1 {name=l25 sig_type=std_logic lab=SN}
 C {lab_pin.sym} 240 200 0 1 {name=l26 sig_type=std_logic lab=VSS}
 T {switch, low vt for headroom} 160 245 0 0 0.2 0.2 {}
-C {capa.sym} 440 200 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 440 170 0 1 {name=l27 sig_type=std_logic lab=GLP}
-C {lab_pin.sym} 440 230 0 1 {name=l28 sig_type=std_logic lab=VSS}
-T {wire estimate} 380 245 0 0 0.2 0.2 {}
-C {capa.sym} 660 200 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 660 170 0 1 {name=l29 sig_type=std_logic lab=GLN}
-C {lab_pin.sym} 660 230 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {wire estimate} 600 245 0 0 0.2 0.2 {}
-C {capa.sym} 880 200 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 880 170 0 1 {name=l31 sig_type=std_logic lab=OP}
-C {lab_pin.sym} 880 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {wire estimate} 820 245 0 0 0.2 0.2 {}
-C {capa.sym} 1100 200 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 170 0 1 {name=l33 sig_type=std_logic lab=ON}
-C {lab_pin.sym} 1100 230 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {wire estimate} 1040 245 0 0 0.2 0.2 {}

@@ -10,19 +10,19 @@ C {opin.sym} 900 -340 0 0 {name=p3 lab=DP}
 C {opin.sym} 900 -310 0 0 {name=p4 lab=DN}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=IBRF}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=5.73 L=0.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {100 ohm differential match, widest drawn width} -60 45 0 0 0.2 0.2 {}
+T {100 ohm differential match, widest drawn width, shortest body that passes DRC} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 220 -30 0 1 {name=l4 sig_type=std_logic lab=RFP}
-C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=GP}
-T {dc block, 0.8 pF} 160 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 220 -30 0 1 {name=l4 sig_type=std_logic lab=GP}
+C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=RFP}
+T {dc block, 0.8 pF, bottom plate on the pin} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 440 0 0 0 {name=C2 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l6 sig_type=std_logic lab=RFN}
-C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=GN}
-T {dc block, 0.8 pF} 380 45 0 0 0.2 0.2 {}
+C {lab_pin.sym} 440 -30 0 1 {name=l6 sig_type=std_logic lab=GN}
+C {lab_pin.sym} 440 30 0 1 {name=l7 sig_type=std_logic lab=RFN}
+T {dc block, 0.8 pF, bottom plate on the pin} 380 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=M1 W=22 L=0.15 nf=11 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -68,19 +68,3 @@ C {lab_pin.sym} 440 170 0 1 {name=l26 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} 440 230 0 1 {name=l27 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 420 200 0 0 {name=l28 sig_type=std_logic lab=VSS}
 T {10 kohm, high vs gate at 2.45 GHz} 380 245 0 0 0.2 0.2 {}
-C {capa.sym} 660 200 0 0 {name=C3 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 660 170 0 1 {name=l29 sig_type=std_logic lab=DP}
-C {lab_pin.sym} 660 230 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {wire estimate} 600 245 0 0 0.2 0.2 {}
-C {capa.sym} 880 200 0 0 {name=C4 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 880 170 0 1 {name=l31 sig_type=std_logic lab=DN}
-C {lab_pin.sym} 880 230 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {wire estimate} 820 245 0 0 0.2 0.2 {}
-C {capa.sym} 1100 200 0 0 {name=C5 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 1100 170 0 1 {name=l33 sig_type=std_logic lab=GP}
-C {lab_pin.sym} 1100 230 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {wire estimate} 1040 245 0 0 0.2 0.2 {}
-C {capa.sym} 0 400 0 0 {name=C6 m=1 value=10f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 0 370 0 1 {name=l35 sig_type=std_logic lab=GN}
-C {lab_pin.sym} 0 430 0 1 {name=l36 sig_type=std_logic lab=VSS}
-T {wire estimate} -60 445 0 0 0.2 0.2 {}

@@ -1,0 +1,20 @@
+cismix conversion gain with the drawn core
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/cmfb_ota.spice
+.include $ROOT/build/netlist/trim_dac.spice
+.include $ROOT/build/netlist/strongarm.spice
+.include $ROOT/spice/cismix.spice
+.include $ROOT/benches/gain_case.inc
+
+.control
+set num_threads=1
+save v(rfp) v(rfn) v(lop) v(lon) v(ifp) v(ifn) v(vdd) i(vdd)
+save @m.xdut.xdac.xm_unit0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xdac.xm_unit0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+tran 5p 1u 499n 10p
+meas tran supply_a avg i(vdd) from=500n to=1u
+let power_mw = -1000 * supply_a * v(vdd)[0]
+echo "power_mw = $&power_mw"
+set filetype=ascii
+write gain.raw
+.endc
+.end

@@ -1,0 +1,602 @@
+namespace path {::tcl::mathop ::tcl::mathfunc}
+
+drc off
+snap internal
+cellname create mixer_core
+load mixer_core
+
+# drawing helpers, all in microns on the 5 nm grid
+
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc setbox {x1 y1 x2 y2} {
+    box values [grid [min $x1 $x2]]um [grid [min $y1 $y2]]um \
+        [grid [max $x1 $x2]]um [grid [max $y1 $y2]]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    setbox $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y width} {
+    set y [grid $y]
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vwire {layer x y1 y2 width} {
+    set x [grid $x]
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+proc cut {level x y} {
+    set x [grid $x]
+    set y [grid $y]
+    set half [lindex {0.085 0.13 0.14 0.16 0.59} $level]
+    rect [lindex {mcon via1 via2 via3 via4} $level] \
+        [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via stack, level 0 being local interconnect; the pads meet the minimum
+# metal areas
+proc stack {x y from to} {
+    set x [grid $x]
+    set y [grid $y]
+    for {set level $from} {$level < $to} {incr level} {
+        cut $level $x $y
+    }
+    for {set metal [max $from 1]} {$metal <= $to} {incr metal} {
+        set half [expr {[lindex {0 0.32 0.38 0.5 0.5 1.6} $metal] / 2.0}]
+        rect metal$metal [expr {$x - $half}] [expr {$y - $half}] \
+            [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# kit devices
+
+proc device {name cell cx cy orient args} {
+    box values 0 0 0 0
+    magic::gencell sky130::$cell $name {*}$args
+    select cell $name
+    switch $orient {
+        90 {clockwise 90}
+        180 {clockwise 180}
+        mirror {sideways}
+    }
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move e [grid [expr {$cx - ($x1 + $x2) * 0.0025}]]um
+    move n [grid [expr {$cy - ($y1 + $y2) * 0.0025}]]um
+    select clear
+}
+
+proc pitch {l} {
+    return [expr {max($l, 0.19) + 0.29}]
+}
+
+# a generated row of fingers, nodes naming its nf + 1 strips and gates its nf
+# gates. "-" leaves one unconnected and "=" ties a dummy gate in metal1 to the
+# strips beside it, which must be of the same net.
+proc fingers {row name cell w l cx cy nodes gates} {
+    set nf [llength $gates]
+    device $name $cell $cx $cy 0 w $w l $l nf $nf guard 0
+    set p [pitch $l]
+    select cell $name
+    set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
+    select clear
+    set wells [expr {[string match *pfet* $cell] ? 0.36 : 0}]
+    if {abs($width - $nf * $p - 0.29 - $wells) > 0.006} {
+        error "$name: finger pitch is not [grid $p] um"
+    }
+    set reach [expr {$w / 2.0 + ([string match *nfet* $cell] ? 0.275 : 0.32)}]
+    set padhalf [expr {(max($l - 0.16, 0.17) + 0.12) / 2.0}]
+    set alternate [expr {$l < 0.26 && $nf > 1}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $nodes $k]
+        if {$net ne "-"} {
+            lappend ::strips($row) [list $net [expr {$cx + ($k - $nf / 2.0) * $p}]]
+        }
+    }
+    for {set i 0} {$i < $nf} {incr i} {
+        set x [expr {$cx + ($i - ($nf - 1) / 2.0) * $p}]
+        if {$alternate} {
+            set levels [expr {$i % 2 ? $cy + $reach : $cy - $reach}]
+        } else {
+            set levels [list [expr {$cy + $reach}] [expr {$cy - $reach}]]
+        }
+        set net [lindex $gates $i]
+        foreach level $levels {
+            if {$net eq "="} {
+                rect metal1 [expr {$x - $p / 2.0 - 0.115}] [expr {$cy - $w / 2.0}] \
+                    [expr {$x + $p / 2.0 + 0.115}] [expr {$cy + $w / 2.0}]
+                rect metal1 [expr {$x - $padhalf}] $cy [expr {$x + $padhalf}] $level
+            } elseif {$net ne "-"} {
+                lappend ::pads($row) [list $net $x $level]
+            }
+        }
+    }
+}
+
+# a dummy row end whose strips are joined in metal1 out to the guard ring
+proc dummy {row name cell w l cx cy nf ring} {
+    fingers $row $name $cell $w $l $cx $cy [lrepeat [+ $nf 1] -] [lrepeat $nf =]
+    set half [expr {$nf * [pitch $l] / 2.0 + 0.115}]
+    rect metal1 [min [- $cx $half] $ring] [expr {$cy - $w / 2.0}] \
+        [max [+ $cx $half] $ring] [expr {$cy + $w / 2.0}]
+}
+
+# source and drain tracks in metal2, spec being net {y width}; net/name gives
+# a net a second track
+proc strip_tracks {row spec} {
+    foreach {net track} $spec {
+        lassign $track y width
+        set xs {}
+        foreach strip $::strips($row) {
+            lassign $strip name x
+            if {$name eq [lindex [split $net /] 0]} {
+                cut 1 $x $y
+                rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+                lappend xs $x
+            }
+        }
+        set x1 [expr {[min {*}$xs] - 0.3}]
+        set x2 [expr {[max {*}$xs] + 0.3}]
+        hwire metal2 $x1 $x2 $y $width
+        set ::track($row,$net) [list $x1 $x2 $y]
+    }
+}
+
+# gate tracks in metal2 along each row of gate contacts, top and bottom
+# listing the nets nearest first. The farther tracks are reached on metal1
+# stubs.
+proc gate_tracks {row cy top bottom {step 0.5}} {
+    set levels [lsort -real -unique [lmap pad $::pads($row) {lindex $pad 2}]]
+    foreach level $levels {
+        set up [expr {$level > $cy}]
+        set here [lsort -unique [lmap pad $::pads($row) {
+            if {[lindex $pad 2] != $level} continue
+            lindex $pad 0
+        }]]
+        set j 0
+        foreach net [expr {$up ? $top : $bottom}] {
+            if {$net ni $here} continue
+            set y [expr {$level + ($up ? 1 : -1) * $j * $step}]
+            set xs {}
+            foreach pad $::pads($row) {
+                lassign $pad name x padlevel
+                if {$name ne $net || $padlevel != $level} continue
+                if {$j > 0} {
+                    rect metal1 [expr {$x - 0.13}] $level [expr {$x + 0.13}] $y
+                }
+                cut 1 $x $y
+                hwire metal1 [expr {$x - 0.18}] [expr {$x + 0.18}] $y 0.26
+                lappend xs $x
+            }
+            set x1 [expr {[min {*}$xs] - 0.3}]
+            set x2 [expr {[max {*}$xs] + 0.3}]
+            hwire metal2 $x1 $x2 $y 0.28
+            set ::track($row,$net,[expr {$up ? "top" : "bottom"}]) [list $x1 $x2 $y]
+            incr j
+        }
+    }
+}
+
+# extend a track to x and drop a via2 on it there
+proc tap_track {key x} {
+    lassign $::track($key) x1 x2 y
+    if {$x < $x1 + 0.2} {
+        hwire metal2 [expr {$x - 0.2}] $x1 $y 0.28
+    }
+    if {$x > $x2 - 0.2} {
+        hwire metal2 $x2 [expr {$x + 0.2}] $y 0.28
+    }
+    cut 2 $x $y
+    return $y
+}
+
+# tap every gate track of a net at x and join them in metal3
+proc riser {row net x} {
+    set ys {}
+    foreach side {top bottom} {
+        if {[info exists ::track($row,$net,$side)]} {
+            lappend ys [tap_track $row,$net,$side $x]
+        }
+    }
+    vwire metal3 $x [expr {[min {*}$ys] - 0.2}] [expr {[max {*}$ys] + 0.2}] 0.4
+    return [list [min {*}$ys] [max {*}$ys]]
+}
+
+# tap ring on the centre line of the box, with metal1 all round
+proc ring {x1 y1 x2 y2 kind} {
+    setbox $x1 $y1 $x2 $y2
+    if {$kind eq "p"} {
+        sky130::subconn_guard_draw
+    } else {
+        sky130::nwell_draw
+    }
+    foreach {ax ay bx by} [list $x1 $y1 $x2 $y1 $x1 $y2 $x2 $y2 $x1 $y1 $x1 $y2 $x2 $y1 $x2 $y2] {
+        rect metal1 [expr {$ax - 0.115}] [expr {$ay - 0.115}] [expr {$bx + 0.115}] [expr {$by + 0.115}]
+    }
+    rect mcon [expr {$x1 + 0.3}] [expr {$y1 - 0.085}] [expr {$x2 - 0.3}] [expr {$y1 + 0.085}]
+    rect mcon [expr {$x1 + 0.3}] [expr {$y2 - 0.085}] [expr {$x2 - 0.3}] [expr {$y2 + 0.085}]
+    rect mcon [expr {$x1 - 0.085}] [expr {$y1 + 0.3}] [expr {$x1 + 0.085}] [expr {$y2 - 0.3}]
+    rect mcon [expr {$x2 - 0.085}] [expr {$y1 + 0.3}] [expr {$x2 + 0.085}] [expr {$y2 - 0.3}]
+}
+
+# one end of body k of a generated resistor, end 1 being the top before rotation
+proc res_end {cx cy orient w l nx k end} {
+    set x [expr {($k - ($nx - 1) / 2.0) * ($w + 0.48)}]
+    set y [expr {$end * (($l - 0.16) / 2.0 + 1.0775)}]
+    if {$orient == 90} {
+        return [list [expr {$cx + $y}] [expr {$cy - $x}]]
+    }
+    return [list [expr {$cx + $x}] [expr {$cy + $y}]]
+}
+
+# half width and half length of the guard ring of a generated resistor, on
+# the centre line of its contacts
+proc res_ring {w l nx} {
+    return [list [expr {($nx - 1) / 2.0 * ($w + 0.48) + $w / 2.0 + 0.565}] \
+        [expr {($l - 0.16) / 2.0 + 2.725}]]
+}
+
+proc resistor {name width cx cy orient l nx} {
+    device $name sky130_fd_pr__res_high_po_$width $cx $cy $orient l $l nx $nx
+}
+
+# resistor end to metal "to"
+proc res_stack {cx cy orient w l nx k end to} {
+    lassign [res_end $cx $cy $orient $w $l $nx $k $end] x y
+    stack $x $y 1 $to
+    return [list $x $y]
+}
+
+# rf pair, common centroid with end dummies
+
+set pair_y 24.0
+set mirror_y 20.2
+
+# A is M1 and B is M2, and read from the other end the pattern swaps them
+set pattern {A B B A A B B A A B B A A B B A A B B A A B}
+set gates [lmap finger $pattern {expr {$finger eq "A" ? "GP" : "GN"}}]
+set nodes DP
+foreach a [lrange $pattern 0 end-1] b [lrange $pattern 1 end] {
+    lappend nodes [expr {$a ne $b ? "VSS" : ($a eq "A" ? "DP" : "DN")}]
+}
+lappend nodes DN
+fingers pair xm1m2 sky130_fd_pr__nfet_01v8 2 0.15 0 $pair_y $nodes $gates
+fingers pair xpair_left sky130_fd_pr__nfet_01v8 2 0.15 -6.36 $pair_y {VSS VSS VSS} {= =}
+fingers pair xpair_right sky130_fd_pr__nfet_01v8 2 0.15 6.36 $pair_y {VSS VSS VSS} {= =}
+strip_tracks pair [list DP [list [+ $pair_y 0.42] 0.28] VSS [list $pair_y 0.28] \
+    DN [list [- $pair_y 0.42] 0.28]]
+gate_tracks pair $pair_y {GN GP} {GP GN}
+
+# mirror reference, one dummy finger at each end
+
+fingers mirror xm3 sky130_fd_pr__nfet_01v8 2 0.15 0 $mirror_y \
+    {VSS VSS REFD VSS REFD VSS VSS} {= IBRF IBRF IBRF IBRF =}
+strip_tracks mirror [list REFD [list [+ $mirror_y 0.21] 0.28] VSS [list [- $mirror_y 0.21] 0.28]]
+gate_tracks mirror $mirror_y IBRF IBRF
+
+ring -7.5 [- $mirror_y 2.0] 7.5 [+ $pair_y 2.4] p
+foreach y [list $pair_y [- $mirror_y 0.21]] {
+    hwire metal2 -7.7 7.7 $y 0.28
+    foreach x {-7.5 7.5} {
+        cut 1 $x $y
+        rect metal1 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
+    }
+}
+
+# rf gate bias and mirror resistors
+
+set reach [lindex [res_end 0 0 0 0.35 9 1 0 1] 1]
+set bias_y [expr {$pair_y - $reach}]
+resistor xr2 0p35 -9.3 $bias_y 0 9 1
+resistor xr3 0p35 9.3 $bias_y 0 9 1
+resistor xr4 1p41 0 15.5 90 8.9 1
+foreach x {-9.3 9.3} {
+    res_stack $x $bias_y 0 0.35 9 1 0 1 3
+    res_stack $x $bias_y 0 0.35 9 1 0 -1 3
+}
+set ibrf_y [expr {$bias_y - $reach}]
+lassign [res_stack 0 15.5 90 1.41 8.9 1 0 -1 3] x y
+vwire metal3 $x $ibrf_y $y 0.4
+lassign [res_stack 0 15.5 90 1.41 8.9 1 0 1 3] refd_x refd_r
+vwire metal3 $refd_x $refd_r [+ [tap_track mirror,REFD $refd_x] 0.2] 0.4
+hwire metal3 -9.5 9.5 $ibrf_y 0.4
+riser mirror IBRF -1.6
+vwire metal3 -1.6 [- $ibrf_y 0.2] $mirror_y 0.4
+
+# dc blocks, top plates on the gates so that the bottom plates load the rf
+# pins rather than the gates
+
+device xc1 sky130_fd_pr__cap_mim_m3_1 -21.73 17.0 mirror w 20 l 20
+device xc2 sky130_fd_pr__cap_mim_m3_1 21.73 17.0 0 w 20 l 20
+foreach side {-1 1} net {GP GN} {
+    set x [expr {$side * 6.5}]
+    riser pair $net $x
+    hwire metal3 $x [expr {$side * 9.3}] $pair_y 0.4
+    cut 3 [expr {$side * 9.3}] $pair_y
+    hwire metal4 [expr {$side * 9.05}] [expr {$side * 11.6}] $pair_y 0.5
+}
+
+# termination and rf inputs
+
+resistor xr1 5p73 0 4.0 90 0.51 1
+foreach side {-1 1} net {RFP RFN} {
+    lassign [res_stack 0 4.0 90 5.73 0.51 1 0 $side 4] x y
+    hwire metal4 $x [expr {$side * 22.5}] $y 0.8
+    vwire metal4 [expr {$side * 22.5}] 0 5.3 1.0
+    cut 3 [expr {$side * 22.5}] 5.0
+    vwire metal3 [expr {$side * 22.5}] 4.7 7.1 0.5
+    pin $net metal4 [expr {$side * 22.5 - 0.5}] 0 [expr {$side * 22.5 + 0.5}] 1.0
+}
+vwire metal3 0 0 [+ $ibrf_y 0.2] 0.4
+pin IBRF metal3 -0.2 0 0.2 1.0
+
+# substrate ground
+
+hwire metal2 -56.5 56.5 0.8 1.0
+pin VSS metal2 -1.0 0.3 1.0 1.3
+foreach x {-2 -1 1 2} {
+    stack $x [- 4.0 [lindex [res_ring 5.73 0.51 1] 0]] 0 2
+}
+foreach side {-1 1} {
+    set x [expr {$side * 7.5}]
+    vwire metal2 $x 0.3 [+ $mirror_y -1.5] 0.4
+    stack $x [+ $mirror_y -1.4] 1 2
+    set ring [expr {$side * [lindex [res_ring 1.41 8.9 1] 1]}]
+    stack $ring 15.5 0 2
+    hwire metal2 $ring $x 15.5 0.38
+    set ring [expr {$side * (9.3 - [lindex [res_ring 0.35 9 1] 0])}]
+    stack $ring $bias_y 0 2
+    hwire metal2 $ring $x $bias_y 0.38
+    vwire metal2 [expr {$side * 55.5}] 0.3 111.2 1.0
+}
+
+# switching quad, M3 M5 M6 M4 repeating in one row. The bottom gate contacts
+# all take GLP and the top ones GLN, and the row turned by 180 degrees swaps
+# the lo phases.
+
+set quad_y 39.0
+set nodes {}
+set gates {}
+for {set k 0} {$k <= 40} {incr k} {
+    lappend nodes [lindex {DP FP DN FN} [expr {$k % 4}]]
+}
+for {set i 0} {$i < 40} {incr i} {
+    lappend gates [lindex {GLP GLN GLP GLN} [expr {$i % 4}]]
+}
+fingers quad xquad sky130_fd_pr__nfet_01v8_lvt 2 0.15 0 $quad_y $nodes $gates
+dummy quad xquad_left sky130_fd_pr__nfet_01v8_lvt 2 0.15 -10.68 $quad_y 2 -11.9
+dummy quad xquad_right sky130_fd_pr__nfet_01v8_lvt 2 0.15 10.68 $quad_y 2 11.9
+strip_tracks quad [list FP [list [+ $quad_y 0.63] 0.28] DP [list [+ $quad_y 0.21] 0.28] \
+    DN [list [- $quad_y 0.21] 0.28] FN [list [- $quad_y 0.63] 0.28]]
+gate_tracks quad $quad_y {GLN GLP} {GLP GLN}
+ring -11.9 [- $quad_y 2.4] 11.9 [+ $quad_y 2.4] p
+
+# lo gate bias, one resistor below the row and its twin above
+
+set lo_bias 3.9
+resistor xrlo1 0p35 0 [- $quad_y $lo_bias] 90 19 1
+resistor xrlo2 0p35 0 [+ $quad_y $lo_bias] 90 19 1
+foreach side {-1 1} net {GLP GLN} {
+    lassign [res_stack 0 [expr {$quad_y + $side * $lo_bias}] 90 0.35 19 1 0 $side 3] x y
+    lassign [riser quad $net $x] low high
+    vwire metal3 $x $y [expr {$side < 0 ? $high : $low}] 0.4
+    set y [expr {$side < 0 ? $low : $high}]
+    hwire metal3 $x [expr {$side * 14.2}] $y 0.4
+    cut 3 [expr {$side * 14.0}] $y
+    hwire metal4 [expr {$side * 13.75}] [expr {$side * 16.4}] $y 0.5
+}
+
+# lo couplers turned like the dc blocks, and point-symmetric about the quad
+
+device xc3 sky130_fd_pr__cap_mim_m3_1 -26.5 $quad_y mirror w 20 l 20
+device xc4 sky130_fd_pr__cap_mim_m3_1 26.5 $quad_y 0 w 20 l 20
+hwire metal4 -56.5 -37.0 $quad_y 1.0
+hwire metal4 37.0 56.5 $quad_y 1.0
+pin LOP metal4 -56.5 [- $quad_y 0.5] -55.5 [+ $quad_y 0.5]
+pin LON metal4 55.5 [- $quad_y 0.5] 56.5 [+ $quad_y 0.5]
+
+lassign [res_stack 0 [+ $quad_y $lo_bias] 90 0.35 19 1 0 -1 4] x y
+vwire metal4 $x $y 47.0 0.5
+hwire metal4 $x 13.0 47.0 0.5
+vwire metal4 13.0 28.0 47.0 0.5
+lassign [res_stack 0 [- $quad_y $lo_bias] 90 0.35 19 1 0 1 4] x y
+hwire metal4 $x 13.0 $y 0.5
+hwire metal4 13.0 56.5 28.0 0.5
+pin VLO metal4 55.5 27.75 56.5 28.25
+
+# quad and its resistors to ground through the rf ring
+
+foreach x {-7 7} {
+    vwire metal2 $x [+ $pair_y 2.2] [- $quad_y 2.2] 0.4
+    vwire metal2 $x [+ $quad_y 2.2] [+ $quad_y $lo_bias 0.94] 0.4
+    foreach y [list [+ $pair_y 2.4] [- $quad_y 2.4] [+ $quad_y 2.4]] {
+        stack $x $y 1 2
+    }
+    set across [lindex [res_ring 0.35 19 1] 0]
+    foreach offset [list -$across $across] {
+        stack $x [expr {$quad_y - $lo_bias + $offset}] 0 2
+        stack $x [expr {$quad_y + $lo_bias + $offset}] 0 2
+    }
+}
+
+# rf drains up to the quad sources, point-symmetric
+
+foreach x {-1 1} net {DP DN} {
+    vwire metal3 $x [- [tap_track pair,$net $x] 0.2] [+ [tap_track quad,$net $x] 0.2] 0.4
+}
+
+# cascodes M9 and M10 as ABBAABBAABBA, neighbouring units of one device
+# sharing a diffusion
+
+set cascode_y 79.5
+set x -26.72
+foreach {name nf unit} {xcascode_left 2 - xm9_1 6 A xm10_1 12 B xm9_2 12 A xm10_2 12 B
+        xm9_3 12 A xm10_3 12 B xm9_4 6 A xcascode_right 2 -} {
+    set span [expr {$nf * [pitch 0.35]}]
+    set cx [expr {$x + $span / 2.0}]
+    if {$unit eq "-"} {
+        dummy cascode $name sky130_fd_pr__pfet_01v8_lvt 6 0.35 $cx $cascode_y $nf \
+            [expr {$cx < 0 ? -27.4 : 27.4}]
+    } else {
+        lassign [expr {$unit eq "A" ? {FP IFP} : {FN IFN}}] source drain
+        set nodes {}
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend nodes [expr {$k % 2 ? $drain : $source}]
+        }
+        fingers cascode $name sky130_fd_pr__pfet_01v8_lvt 6 0.35 $cx $cascode_y $nodes [lrepeat $nf VCAS]
+    }
+    set x [expr {$x + $span + 0.6}]
+}
+strip_tracks cascode [list IFP [list [+ $cascode_y 1.35] 0.5] FP [list [+ $cascode_y 0.45] 0.5] \
+    FN [list [- $cascode_y 0.45] 0.5] IFN [list [- $cascode_y 1.35] 0.5]]
+gate_tracks cascode $cascode_y VCAS VCAS
+ring -27.4 [- $cascode_y 4.1] 27.4 [+ $cascode_y 4.1] n
+
+# current sources M7 and M8 as ABBA units of two fingers in two halves, with
+# M11 M12 M12 M11 between them and a dummy finger at each end
+
+set source_y 94.0
+set units {}
+for {set j 0} {$j < 30} {incr j} {
+    lappend units [expr {$j % 4 == 0 || $j % 4 == 3 ? "FP" : "FN"}]
+}
+set nodes {VDD VDD}
+foreach drain [lrange $units 0 14] {
+    lappend nodes $drain VDD
+}
+fingers source xm7m8_left sky130_fd_pr__pfet_01v8 16 1 -23.355 $source_y $nodes [list = {*}[lrepeat 30 VBP]]
+set nodes VDD
+foreach drain [lrange $units 15 29] {
+    lappend nodes $drain VDD
+}
+lappend nodes VDD
+fingers source xm7m8_right sky130_fd_pr__pfet_01v8 16 1 23.355 $source_y $nodes [list {*}[lrepeat 30 VBP] =]
+fingers source xm11_left sky130_fd_pr__pfet_01v8 8 0.25 -2.22 $source_y {SCP FP SCP} {VCMFB VCMFB}
+fingers source xm12 sky130_fd_pr__pfet_01v8 8 0.25 0 $source_y {SCN FN SCN FN SCN} [lrepeat 4 VCMFB]
+fingers source xm11_right sky130_fd_pr__pfet_01v8 8 0.25 2.22 $source_y {SCP FP SCP} {VCMFB VCMFB}
+strip_tracks source [list VDD/top [list [+ $source_y 5.5] 1.5] SCP [list [+ $source_y 2.5] 0.4] \
+    FP [list [+ $source_y 1.0] 0.6] FN [list [- $source_y 1.0] 0.6] \
+    SCN [list [- $source_y 2.5] 0.4] VDD/bottom [list [- $source_y 5.5] 1.5]]
+gate_tracks source $source_y {VBP VCMFB} {VBP VCMFB}
+ring -44.1 [- $source_y 9.1] 44.1 [+ $source_y 9.1] n
+foreach y [list [+ $source_y 5.5] [- $source_y 5.5]] {
+    hwire metal2 -44.3 44.3 $y 1.5
+    stack -44.1 $y 1 2
+    stack 44.1 $y 1 2
+}
+
+# one well under both rows, the rings joined in metal1
+
+rect nwell -27.665 [- $cascode_y 4.365] 27.665 [+ $cascode_y 4.365]
+rect nwell -44.365 [- $source_y 9.365] 44.365 [+ $source_y 9.365]
+rect nwell -27.665 [+ $cascode_y 4.0] 27.665 [- $source_y 9.0]
+foreach x {-20 -10 10 20} {
+    vwire metal1 $x [+ $cascode_y 4.1] [- $source_y 9.1] 0.5
+}
+
+# fold nodes from the quad up to the cascodes and the sources
+
+foreach x {-3 3} net {FP FN} {
+    tap_track cascode,$net $x
+    vwire metal3 $x [- [tap_track quad,$net $x] 0.2] [+ [tap_track source,$net $x] 0.2] 0.4
+}
+foreach side {-1 1} net {FP FN} {
+    cut 3 [expr {$side * 3}] 51.5
+    hwire metal4 [expr {$side * 2.7}] [expr {$side * 56.5}] 51.5 0.5
+    pin $net metal4 [expr {$side * 56.5 - 0.5}] 51.25 [expr {$side * 56.5 + 0.5}] 51.75
+}
+
+# bias inputs out of the top edge
+
+foreach row {source source cascode} net {VBP VCMFB VCAS} x {-30 -4 24} {
+    vwire metal3 $x [lindex [riser $row $net $x] 1] 121.0 0.4
+    pin $net metal3 [- $x 0.2] 120.5 [+ $x 0.2] 121.0
+}
+
+# cmfb degeneration
+
+set degeneration_y 110.7
+resistor xrdeg 1p41 0 $degeneration_y 0 6.1 2
+foreach k {0 1} net {SCP SCN} {
+    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k -1 3] x y
+    vwire metal3 $x [- [tap_track source,$net $x] 0.2] $y 0.4
+    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k 1 4] x y
+    vwire metal4 $x $y 117.0 0.5
+}
+set ring [expr {-[lindex [res_ring 1.41 6.1 2] 0]}]
+stack $ring $degeneration_y 0 2
+hwire metal2 -55.5 $ring $degeneration_y 0.38
+
+# supply
+
+hwire metal4 -45 45 117.5 2.0
+pin VDD metal4 -1.0 116.5 1.0 118.5
+foreach x {-36 -12 12 36} {
+    stack $x [+ $source_y 9.1] 0 4
+    vwire metal4 $x [+ $source_y 9.1] 117.0 1.0
+}
+
+# loads R3 R4 and sense resistors R5 R6, each pair between two dummies
+
+set load_y 67.0
+set sense_y 56.5
+resistor xr3r4 2p85 0 $load_y 90 41.8 4
+resistor xr5r6 0p35 0 $sense_y 90 100 4
+lassign [res_ring 2.85 41.8 4] load_across load_along
+lassign [res_ring 0.35 100 4] sense_across sense_along
+foreach k {0 3} side {1 -1} {
+    foreach end {-1 1} {
+        lassign [res_end 0 $load_y 90 2.85 41.8 4 $k $end] x y
+        set ring [expr {$load_y + $side * $load_across}]
+        vwire metal1 $x $y $ring 0.5
+        stack $x $ring 0 1
+        lassign [res_end 0 $sense_y 90 0.35 100 4 $k $end] x y
+        set ring [expr {$sense_y + $side * $sense_across}]
+        vwire metal1 $x $y $ring 0.25
+        stack $x $ring 0 1
+    }
+}
+
+foreach side {-1 1} net {IFP IFN} k {1 2} {
+    set x [lindex [res_end 0 $load_y 90 2.85 41.8 4 $k $side] 0]
+    set top [tap_track cascode,$net $x]
+    lassign [res_stack 0 $sense_y 90 0.35 100 4 $k $side 3] far y
+    vwire metal3 $x [- $y 0.2] [+ $top 0.2] 0.4
+    hwire metal3 $far $x $y 0.4
+    hwire metal3 $far [expr {$side * 56.5}] $y 0.4
+    pin $net metal3 [expr {$side * 56.5 - 0.5}] [- $y 0.2] [expr {$side * 56.5 + 0.5}] [+ $y 0.2]
+    res_stack 0 $load_y 90 2.85 41.8 4 $k $side 3
+    lassign [res_stack 0 $load_y 90 2.85 41.8 4 [- 3 $k] $side 2] x y
+    stack [expr {$side * $load_along}] $y 0 2
+    hwire metal2 $x [expr {$side * 55.5}] $y 0.38
+}
+
+foreach k {1 2} side {1 -1} {
+    lassign [res_stack 0 $sense_y 90 0.35 100 4 $k $side 4] x y
+    vwire metal4 $x 54.0 $y 0.5
+}
+hwire metal4 -51.25 56.5 54.0 0.5
+pin CMS metal4 55.5 53.75 56.5 54.25
+
+foreach side {-1 1} {
+    stack [expr {$side * $load_along}] $load_y 0 2
+    hwire metal2 [expr {$side * $load_along}] [expr {$side * 55.5}] $load_y 0.38
+    stack [expr {$side * $sense_along}] $sense_y 0 2
+    hwire metal2 [expr {$side * $sense_along}] [expr {$side * 55.5}] $sense_y 0.38
+}
+
+file mkdir build/layout
+gds write build/layout/mixer_core.gds
+quit -noprompt

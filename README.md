@@ -28,9 +28,11 @@ fold nodes until the IF offset is nulled.
 ## Results
 
 Every figure below is from a simulation of the schematic (xschem leaves and the
-SPICE parents, no layout yet) with the kit's models, made on this machine with
+SPICE parents) with the kit's models, made on this machine with
 `signoff sim signoff/cismix.toml BENCH --corner CORNER` for the bench and
-corner named. Each corner runs at its own temperature (typical 27 °C, slow
+corner named. rf_gm and lo_quad still carried 10 fF wire estimates on their
+internal nets when these runs were made. The drawn core has replaced them, and
+its own figures are under Layout below. Each corner runs at its own temperature (typical 27 °C, slow
 -40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these is
 given. Calibration figures are the worst of 10 fixed-seed mismatch samples.
 The worst figure of every row was the same in the CI run of
@@ -53,8 +55,65 @@ The worst figure of every row was the same in the CI run of
 
 The calibration search takes DONE high at 1.46 µs in every sample, 12 CLK
 cycles after RST_N is released at 255 ns. The model rows (gain agreement and
-the compression point), the logic rows and the extracted layout are not built
-yet and stand in signoff/pending, which `make test` prints.
+the compression point) and the logic rows are not built yet and stand in
+signoff/pending, which `make test` prints.
+
+## Layout
+
+The core (rf_gm, lo_quad and fold_out) is drawn by layout/mixer_core.tcl,
+which Magic runs in batch (`make layout`, part of `make build`) to write
+build/layout/mixer_core.gds. The script places the kit's own devices from
+Magic's sky130 generators and draws the wires between them. The GDS is built,
+never committed. doc/mixer_core.png is a plot of it, written by layout/plot.py
+(`make plot`).
+
+![drawn core](doc/mixer_core.png)
+
+The RF pins, DC blocks and termination sit at the bottom edge with the pair
+between the DC blocks, the quad above them between its LO couplers (LOP on the
+left edge, LON on the right), then the sense and load resistors, and at the top
+the PMOS rows in one n-well under the VDD rail. The core is 114 µm by 121 µm
+(13 794 µm²). RF and LO run on metal4 to the bottom plates of the DC blocks
+and LO couplers, and the gates reach the top plates on metal3 and metal4.
+Every guard ring and substrate tap is tied to VSS, which runs along the bottom
+and both side edges, and every port is labelled on metal in the top cell.
+
+| devices | arrangement |
+|---|---|
+| M1, M2 | one row of 22 fingers as A BB AA … AA B, so that the row read from the other end swaps the two devices, with an all-VSS dummy device at each end. With 11 fingers each their centroids lie 0.05 µm apart. |
+| M3 of rf_gm | four fingers in the row below the pair, with a dummy finger at each end |
+| M3 to M6 of lo_quad | one row of 40 fingers as M3 M5 M6 M4 repeating, every GLP gate contact below the row and every GLN contact above it, and dummy devices at the ends. Turned by 180° the row swaps the LO phases, and the LO couplers sit point-symmetric about it. |
+| M7, M8 | ABBA units of two fingers in two halves of the row, with a dummy finger at each end |
+| M11, M12 | M11 M12 M12 M11 between the two halves |
+| M9, M10 | units of six fingers as ABBAABBAABBA, with a dummy device at each end |
+| R3, R4 and R5, R6 | each pair between two dummy bodies tied to VSS |
+
+signoff/mixer_core.toml (kind analog) requires zero DRC errors in KLayout's
+deck and in Magic's full rules, an LVS match in netgen, and the row core_gain:
+the conversion gain of the whole mixer with the extracted core
+(benches/core_gain.sp, the gain case of benches/gain.sp with mixer_core from
+the layout), at least 12 dB at every corner at -40 °C and 85 °C. Its planted
+fault quad_lo_swapped (tests/faults/quad_lo_swapped.patch) gives M6 the GLN
+phase, so that M5 and M6 both see GLN, and LVS catches it. The whole
+`signoff run signoff/mixer_core.toml` passed on this machine with these
+figures (extracted core, capacitance only):
+
+| corner | gain at -40 °C (dB) | gain at 85 °C (dB) | power at 85 °C (mW) |
+|---|---|---|---|
+| typical | 20.5 | 19.2 | 3.10 |
+| slow | 21.0 | 19.5 | 2.63 |
+| fast | 19.6 | 18.2 | 3.65 |
+
+At the typical corner and 85 °C the schematic, now without wire estimates,
+gives 19.3 dB (`signoff sim signoff/cismix.toml gain --corner typical --at
+temp=85`), so the drawn core costs about 0.1 dB. doc/design_notes.rst tells
+how the first layout lost 0.2 dB and what was changed.
+
+signoff/cismix.toml still lists mixer_core without its layout key, so its gain
+and s11 rows simulate the schematic core. S11 with the extracted core was
+checked once by hand, with build/extracted/mixer_core.spice put in place of
+the schematic core in the s11 runs of `signoff sim signoff/cismix.toml s11`.
+It was -22.3 dB at worst (slow, 85 °C), against -22.6 dB for the schematic.
 
 ## Ports
 
@@ -91,14 +150,18 @@ takes 12 CLK cycles from the release of RST_N.
 ## Tools and set-up
 
 The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Verilator,
-tclsh 8.6 with tcllib, GNU make and the SKY130 kit under `PDK_ROOT`. The
+Magic 8.3, tclsh 8.6 with tcllib, GNU make and the SKY130 kit under
+`PDK_ROOT`. The layout plot needs Python with the klayout module
+(`PYTHON_EXE`). The
 sign-off is made by the `signoff` command installed on the machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaves, builds the search library and runs every bench at the typical corner |
+| `make` | netlists the leaves, builds the search library and the core's GDS and runs every bench at the typical corner |
+| `make layout` | runs layout/mixer_core.tcl in Magic to write build/layout/mixer_core.gds |
+| `make plot` | plots the GDS into doc/mixer_core.png |
 | `make test` | builds everything, runs the Tcl tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
 `bash .ci/run` installs the Debian packages that the build needs (make, git,
