@@ -27,6 +27,7 @@ build/netlist/mixer_core.spice: spice/mixer_core.spice $(CORE_LEAVES:%=build/net
 include rtl/cosim.mk
 include layout/layout.mk
 include runs/crossings.mk
+include runs/comparator.mk
 
 cosim: build/cosim/sar_cal_cosim.so
 

@@ -26,9 +26,12 @@ cifn ifn 0 2p
 cif ifp ifn 2p
 rif ifp ifn 50k
 
+* trapezoidal steps collapse at CLK edges with the extracted core, see the design notes
+.option method=gear
+
 .control
 set num_threads=1
-save v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+save v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.dec) v(xdut.cmp_en)
 tran 10p 1.7u 0 20p
 set filetype=ascii
 write cal.raw

@@ -4,7 +4,7 @@ cismix trim DAC step at the IF outputs
 xcore_a 0 0 0 0 ifp_a ifn_a fp_a fn_a ibrf_a vlo_a vbp_a vcmfb_a vcas_a cms_a vdd 0 mixer_core
 xbias_a iref_a ibrf_a vbp_a vcas_a vlo_a vcmref_a iota_a idac_a vdd 0 bias
 xota_a cms_a vcmref_a vcmfb_a iota_a vdd 0 cmfb_ota
-xdac_a d5 d4 0 0 0 0 0 fp_a fn_a idac_a vdd 0 trim_dac
+xdac_a d5 d4 0 0 0 d0 half fp_a fn_a idac_a vdd 0 trim_dac
 iref_a 0 iref_a 10u
 cifp_a ifp_a 0 2p
 cifn_a ifn_a 0 2p
@@ -28,9 +28,15 @@ vd4 d4s 0 pulse(0 {vdd} 100n 200p 200p 1 2)
 rd5 d5s d5 50
 rd4 d4s d4 50
 
+* then HALF at 450 ns and bit 0 at 750 ns, each read after 250 ns to settle
+vhalf halfs 0 pulse(0 {vdd} 450n 200p 200p 1 2)
+vd0 d0s 0 pulse(0 {vdd} 750n 200p 200p 1 2)
+rhalf halfs half 50
+rd0 d0s d0 50
+
 .control
 set num_threads=1
-tran 50p 400n
+tran 50p 1050n
 let step_a = v(ifp_a) - v(ifn_a)
 let step_b = v(ifp_b) - v(ifn_b)
 meas tran start_a find step_a at=100n
@@ -39,13 +45,23 @@ meas tran after140_a find step_a at=240n
 meas tran final_a find step_a at=400n
 meas tran after40_b find step_b at=140n
 meas tran final_b find step_b at=400n
+meas tran code_a avg step_a from=400n to=450n
+meas tran half_a avg step_a from=700n to=750n
+meas tran lsb_a avg step_a from=1000n to=1050n
 let step_mv = 1000 * (final_a - start_a)
 let residual_40ns_mv = 1000 * (final_a - after40_a)
 let residual_140ns_mv = 1000 * (final_a - after140_a)
 let residual_40ns_plain_mv = 1000 * (final_b - after40_b)
+let half_step_mv = 1000 * (half_a - code_a)
+let lsb_step_mv = 1000 * (lsb_a - half_a)
+* HALF moves the output against the code, so a correct source reads +0.5
+let half_step_lsb = -half_step_mv / lsb_step_mv
 print step_mv
 print residual_40ns_mv
 print residual_140ns_mv
 print residual_40ns_plain_mv
+print half_step_mv
+print lsb_step_mv
+print half_step_lsb
 .endc
 .end

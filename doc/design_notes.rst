@@ -149,3 +149,17 @@ of its two metal3 risers from the pair, which leaves about 23 fF on DP and on
 DN, most of it inside the pair and quad rows. The extracted core now gives
 19.20 dB at typical and 85 °C, 0.11 dB below the schematic.
 
+
+Half-LSB source at a quarter LSB
+--------------------------------
+
+The first trim_dac switched half a unit current (two units in series) from VSS
+into FN. One LSB steers a whole unit from FN to FP and moves the differential
+output by 2·I_unit·RL, while a current into one fold node moves it by that
+current times RL only, so the half-LSB step was a quarter LSB. The search then
+left a residual between -3/4 and +1/4 LSB, and the offsets after trim leaned
+negative. The dac_step bench reads 0.24 for that source at typical. The
+half-LSB source is now one whole unit switched between VSS and FN, and
+half_step_lsb reads 0.500 at typical and slow and 0.4997 at fast
+(`signoff sim signoff/cismix.toml dac_step --corner CORNER`, schematic). The
+half_step row holds it between 0.4 and 0.6.

@@ -4,5 +4,7 @@ mixer::run {
     if {![info exists env(SIGNOFF_DIR)]} {
         error "SIGNOFF_DIR is not set"
     }
-    mixer::print [mixer::calibration [raw::read [file join $env(SIGNOFF_DIR) cal.raw]]]
+    set data [raw::read [file join $env(SIGNOFF_DIR) cal.raw]]
+    mixer::print [mixer::calibration $data]
+    mixer::print [dict create decision_error_mv [mixer::decision_error $data]]
 }

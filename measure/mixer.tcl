@@ -90,6 +90,63 @@ proc mixer::calibration {data} {
         done_ns [expr {1e9 * $done}]]
 }
 
+# largest settled input (IFP - IFN) that the comparator decided wrongly, in mV.
+# DEC high means IFP above IFN. The input is averaged over the few ns before
+# each gated CLK rising edge, which spans about ten LO periods, and DEC is
+# read just before the following falling edge, where the search takes it.
+proc mixer::decision_error {data {dec v(xdut.dec)} {enable v(xdut.cmp_en)}} {
+    set time [raw::vector $data time]
+    set clock [raw::vector $data v(clk)]
+    set decision [raw::vector $data $dec]
+    set enabled [raw::vector $data $enable]
+    set supply [lindex [raw::vector $data v(vdd)] end]
+    set half [expr {$supply / 2.0}]
+    set input [differential $data v(ifp) v(ifn)]
+
+    set inverted {}
+    foreach value $clock {
+        lappend inverted [expr {-$value}]
+    }
+    set falls [signal::rising $time $inverted [expr {-$half}]]
+
+    set evaluations 0
+    set worst 0.0
+    foreach edge [signal::rising $time $clock $half] {
+        if {[signal::at $time $enabled $edge] < $half} {
+            continue
+        }
+        incr evaluations
+
+        set fall ""
+        foreach candidate $falls {
+            if {$candidate > $edge} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq ""} {
+            return -code error "no falling CLK edge after the evaluation at [format %.1f [expr {1e9 * $edge}]] ns"
+        }
+        set level [signal::at $time $decision [expr {$fall - 1e-9}]]
+        if {$level > 0.8 * $supply} {
+            set positive 1
+        } elseif {$level < 0.2 * $supply} {
+            set positive 0
+        } else {
+            return -code error "DEC undecided at [format %.3f $level] V before the CLK edge at [format %.1f [expr {1e9 * $fall}]] ns"
+        }
+
+        set settled [signal::mean $time $input [expr {$edge - 5e-9}] [expr {$edge - 1e-9}]]
+        if {($positive && $settled < 0.0) || (!$positive && $settled > 0.0)} {
+            set worst [expr {max($worst, 1000.0 * abs($settled))}]
+        }
+    }
+    if {$evaluations == 0} {
+        return -code error "the comparator never evaluated, CMP_EN is low at every CLK edge"
+    }
+    return $worst
+}
+
 proc mixer::print {figures} {
     dict for {name value} $figures {
         puts "$name = $value"

@@ -70,6 +70,42 @@ test calibration-3 {a search without DONE fails} -body {
     mixer::calibration [raw::read [file join $work search_unfinished.raw]]
 } -returnCodes error -match glob -result {DONE never rises*}
 
+# comparator decisions, DEC high for IFP above IFN
+cases::decisions [file join $work decisions_one.raw] {{20 1} {-10 0} {5 1} {-1.7 1} {1.2 1} {-0.6 0}}
+cases::decisions [file join $work decisions_large_first.raw] {{15 1} {-3.3 1} {4 1} {1.6 0} {-2 0}}
+cases::decisions [file join $work decisions_large_last.raw] {{15 1} {1.6 0} {4 1} {-3.3 1} {-2 0}}
+cases::decisions [file join $work decisions_right.raw] {{8 1} {-4 0} {2 1} {-0.3 0} {-12 1 0}}
+cases::decisions [file join $work decisions_undecided.raw] {{8 1} {-4 x} {2 1}}
+cases::decisions [file join $work decisions_disabled.raw] {{8 1 0} {-4 0 0}}
+
+test decisions-1 {one input of -1.7 mV decided positive reads 1.7 mV} -body {
+    near [mixer::decision_error [raw::read [file join $work decisions_one.raw]]] 1.7 0.01
+} -result 1
+
+test decisions-2 {the larger wrong decision is found in either order and either sign} -body {
+    list [near [mixer::decision_error [raw::read [file join $work decisions_large_first.raw]]] 3.3 0.01] \
+        [near [mixer::decision_error [raw::read [file join $work decisions_large_last.raw]]] 3.3 0.01]
+} -result {1 1}
+
+test decisions-3 {right decisions read 0, and a decision with CMP_EN low is not counted} -body {
+    mixer::decision_error [raw::read [file join $work decisions_right.raw]]
+} -result 0.0
+
+test decisions-4 {DEC at mid-rail fails} -body {
+    mixer::decision_error [raw::read [file join $work decisions_undecided.raw]]
+} -returnCodes error -match glob -result {DEC undecided*}
+
+test decisions-5 {a comparator that never evaluates fails} -body {
+    mixer::decision_error [raw::read [file join $work decisions_disabled.raw]]
+} -returnCodes error -match glob -result {*never evaluated*}
+
+test decisions-6 {a raw file without DEC fails} -body {
+    set path [file join $work decisions_no_dec.raw]
+    cases::write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(xdut.cmp_en)} 1e-9 400e-9 \
+        {apply {{t} {list 0.901 0.899 1.8 [expr {fmod($t, 100e-9) < 60e-9 ? 1.8 : 0.0}] 1.8}}}
+    mixer::decision_error [raw::read $path]
+} -returnCodes error -match glob -result {no vector v(xdut.dec)*}
+
 # bad input
 cases::garbled [file join $work garbled.raw]
 cases::truncated [file join $work truncated.raw]
@@ -106,6 +142,14 @@ test post-2 {the calibration script exits non-zero on a garbled raw file} -body 
     file copy -force [file join $work garbled.raw] [file join $garbled cal.raw]
     set code [catch {exec env SIGNOFF_DIR=$garbled tclsh [file join $root measure cal_post.tcl] 2>@1} message]
     list $code [string match {*not a number*} $message]
+} -result {1 1}
+
+test post-3 {the calibration script prints the decision error with the other figures} -body {
+    set finished [file join $work finished]
+    file mkdir $finished
+    file copy -force [file join $work search.raw] [file join $finished cal.raw]
+    set output [exec env SIGNOFF_DIR=$finished tclsh [file join $root measure cal_post.tcl]]
+    list [regexp -line {^code = 37$} $output] [regexp -line {^decision_error_mv = 0.0$} $output]
 } -result {1 1}
 
 cleanupTests

@@ -87,11 +87,10 @@ foreach bit {5 4 3 2 1 0} {
     incr row
 }
 
-# half unit, two units in series
+# half-LSB source
 set y [expr {-400 + $row * 400}]
-fet M_half_0 pfet_01v8_lvt 0 $y $unit_w $unit_l SH_MID IDAC VDD VDD
-fet M_half_1 pfet_01v8_lvt 0 [expr {$y + 100}] $unit_w $unit_l SH IDAC SH_MID VDD
-note 100 [expr {$y - 40}] "two units in series give half the unit current"
+fet M_half pfet_01v8_lvt 0 $y $unit_w $unit_l SH IDAC VDD VDD
+note 100 [expr {$y - 40}] "one unit into FN alone, half of the 2 I_unit RL that one LSB steers"
 fet M_steerh_n pfet_01v8_lvt 0 [expr {$y + 250}] $switch_w(half) $switch_l FN HALF_N SH VDD
 fet M_steerh_g pfet_01v8_lvt 160 [expr {$y + 250}] $switch_w(half) $switch_l VSS HALF_P SH VDD
 inverter M_invh_a -700 $y HALF HALF_N

@@ -70,12 +70,49 @@ proc cases::calibration_sample {before after done_time code t} {
     foreach bit {5 4 3 2 1 0} {
         lappend values [expr {(($code >> $bit) & 1) ? $supply : 0.0}]
     }
+
+    # the comparator runs from 460 ns to DONE and always decides right
+    lappend values [expr {$t >= 305e-9 && $offset > 0 ? $supply : 0.0}]
+    lappend values [expr {$t >= 460e-9 && $t < $done_time ? $supply : 0.0}]
     return $values
 }
 
 proc cases::calibration {path before after done_time code} {
-    write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)} \
-        1e-9 1.7e-6 [list cases::calibration_sample $before $after $done_time $code]
+    write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+        v(xdut.dec) v(xdut.cmp_en)} 1e-9 1.7e-6 [list cases::calibration_sample $before $after $done_time $code]
+}
+
+# one comparator evaluation per entry {input_mv decision ?enabled?}, on the
+# CLK rising edges from 200 ns; the input and CMP_EN change on falling edges,
+# DEC follows 5 ns after its rising edge, and a decision of x leaves DEC at
+# mid-rail
+proc cases::decision_sample {evaluations t} {
+    set supply 1.8
+    set phase [expr {fmod($t, 100e-9)}]
+    set clk [expr {($t >= 100e-9 && $phase < 60e-9) ? $supply : 0.0}]
+
+    set last [expr {[llength $evaluations] - 1}]
+    set cycle [expr {min(max(int(floor(($t + 40e-9) / 100e-9)) - 2, 0), $last)}]
+    lassign [lindex $evaluations $cycle] input_mv - enabled
+    if {$enabled eq ""} {
+        set enabled 1
+    }
+    set finished [expr {$t >= ($last + 2) * 100e-9 + 60e-9}]
+    set enable [expr {$enabled && !$finished && $t >= 160e-9 ? $supply : 0.0}]
+
+    set shown [expr {int(floor(($t - 5e-9) / 100e-9)) - 2}]
+    set level 0.0
+    if {$shown >= 0} {
+        set decision [lindex $evaluations [expr {min($shown, $last)}] 1]
+        set level [expr {$decision eq "x" ? $supply / 2 : $decision * $supply}]
+    }
+    return [list [expr {0.9 + $input_mv / 2000.0}] [expr {0.9 - $input_mv / 2000.0}] $supply $clk $level $enable]
+}
+
+proc cases::decisions {path evaluations} {
+    set stop [expr {([llength $evaluations] + 3) * 100e-9}]
+    write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(xdut.dec) v(xdut.cmp_en)} 0.5e-9 $stop \
+        [list cases::decision_sample $evaluations]
 }
 
 # a transient whose second point holds letters in a number
