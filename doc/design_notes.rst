@@ -149,7 +149,6 @@ of its two metal3 risers from the pair, which leaves about 23 fF on DP and on
 DN, most of it inside the pair and quad rows. The extracted core now gives
 19.20 dB at typical and 85 °C, 0.11 dB below the schematic.
 
-
 Half-LSB source at a quarter LSB
 --------------------------------
 
@@ -163,3 +162,20 @@ half-LSB source is now one whole unit switched between VSS and FN, and
 half_step_lsb reads 0.500 at typical and slow and 0.4997 at fast
 (`signoff sim signoff/cismix.toml dac_step --corner CORNER`, schematic). The
 half_step row holds it between 0.4 and 0.6.
+
+Calibration run stopped with the extracted core
+-----------------------------------------------
+
+With the extracted core in place of the schematic, 9 of 10 cal runs at slow
+stopped with "Timestep too small" exactly at a rising CLK edge (1.0995 µs,
+1.2995 µs or 1.3995 µs), while the same samples on the schematic finished.
+The extracted core has one transistor for each finger, each with its own
+wiring capacitance, and the stop falls on the CLK source's breakpoint, where
+the gated comparator fires. The node that ngspice named was a source branch,
+and the cause inside the circuit was not traced further. A rerun of slow
+sample 1 with a shunt of 1 TΩ on every node only moved the stop to 1.2995 µs.
+With reltol at 1e-4 the sample finished in 574 s of CPU time with 3.3 mV
+after trim, and with Gear's method in 305 s with 2.8 mV, both at code 30
+after 12 cycles (ngspice on the deck that `signoff sim signoff/cismix.toml
+cal --corner slow --samples 2` wrote, extracted core). The cal deck now
+integrates with Gear's method.

@@ -5,7 +5,8 @@ The plan of cismix was reviewed against the specification before design work
 started, by working concrete cases through it at the worst corner. Each fault
 that could be shown is listed below with its fix and the bench or run that
 covers it. A second reading of the plan added R11. The status column says what
-has been run so far. Every run named here is a schematic simulation.
+has been run so far. Every run named in this first table is a schematic
+simulation.
 
 .. list-table::
    :header-rows: 1
@@ -38,8 +39,9 @@ has been run so far. Every run named here is a schematic simulation.
        0.05 V for its tail.
      - Output common mode at 0.5·VDD and nfet_01v8_lvt inputs in cmfb_ota
        and strongarm.
-     - cmfb bench prints ota_tail_margin_v. cmfb and startup rows at
-       every corner and both temperatures.
+     - cmfb bench prints ota_tail_margin_v, bound by the project's row
+       ota_tail_margin. cmfb and startup rows at every corner and both
+       temperatures.
      - Met on the schematic, least tail margin 0.13 V at slow,
        -40 °C.
 
@@ -48,10 +50,13 @@ has been run so far. Every run named here is a schematic simulation.
      - A regular PMOS cascode needs a gate near 0.1 V at ss, 1.62 V, -40 °C.
      - pfet_01v8_lvt cascodes at L of 0.35 µm or more, gate from a
        tracking replica in bias.
-     - gain bench prints m7_margin_v, m9_margin_v and dac_margin_v at
-       every corner. The run at fast, 85 °C and 1.62 V is not made yet.
-     - Met on the schematic, least 0.14 V (M9 at slow, 85 °C).
-       The crossing run is open.
+     - margins bench (`make margins`, schematic) prints m7_margin_v and
+       m9_margin_v at every corner, and the gain bench prints
+       dac_margin_v, bound by the row dac_unit_margin. `make crossings`
+       runs the same at fast, 85 °C and 1.62 V.
+     - Met on the schematic, least 0.145 V (M9 at slow, 85 °C). At
+       fast, 85 °C and 1.62 V M7 keeps 0.18 V, M9 0.23 V and the DAC
+       unit 0.21 V (corner crossings document).
 
    * - R4
      - high
@@ -72,9 +77,10 @@ has been run so far. Every run named here is a schematic simulation.
      - Fixed part of M7 and M8 below the least need, CMFB part from 0 to
        at least 110 µA each side.
      - startup bench prints ota_low_margin_v and ota_high_margin_v at
-       every corner and both temperatures.
-     - Met on the schematic, OTA output 0.63 V or more from
-       either rail.
+       every corner and both temperatures, bound by the rows
+       ota_output_low_margin and ota_output_high_margin.
+     - Met on the schematic, OTA output 0.51 V or more from
+       either rail (slow, -40 °C).
 
    * - R6
      - medium
@@ -101,7 +107,8 @@ has been run so far. Every run named here is a schematic simulation.
      - A fixed 1.0 V LO bias drops the quad source node to 0.25 V at slow,
        -40 °C, and the pair leaves saturation at the LO crossings.
      - LO gate bias from a replica of quad over pair.
-     - gain bench prints m1_margin_v and m2_margin_v at every corner.
+     - margins bench (`make margins`, schematic) prints m1_margin_v and
+       m2_margin_v at every corner and at the crossings.
      - Met on the schematic, least 0.15 V at slow, 85 °C.
 
    * - R9
@@ -134,3 +141,128 @@ has been run so far. Every run named here is a schematic simulation.
        cycle decides 140 ns after the code change, with 0.13 mV left.
        offset_trimmed and cal_cycles rows run with the heavier load.
      - Held for the plan, fixed.
+
+Second round
+------------
+
+The first circuit was then read as netlists and waveforms, together with the
+plan for the drawn core, the model and the logic. The findings below came
+from the CI run of the first circuit and from hand calculation. Runs named
+as extracted simulate mixer_core from its layout, capacitance only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R12
+     - high
+     - The half-LSB source switched half a unit between VSS and FN. That
+       moves the differential output by ½·I_unit·RL, a quarter of the LSB
+       step of 2·I_unit·RL, so the residual after trim lay in [-¾, +¼]
+       LSB and leaned negative.
+     - One whole unit switched between VSS and FN.
+     - dac_step prints half_step_lsb at every corner, bound by the row
+       half_step.
+     - Fixed. half_step_lsb reads 0.500 at typical and slow and 0.4997
+       at fast (dac_step, schematic core).
+
+   * - R13
+     - medium
+     - In the loop the comparator decided wrongly on settled inputs of
+       several millivolts (fast sample 4: -1.7 mV and -5.1 mV, 7.65 mV
+       left after trim), more than its standalone offset explains.
+     - The cal post step prints decision_error_mv. The comparator offset
+       target measures strongarm alone with the IF-side impedance, the
+       LO-rate ripple and the gated clock.
+     - decision_error_mv in every cal sample. `make comparator-offset`,
+       10 seeds at each corner, recorded in the comparator offset
+       document.
+     - Over the 10 fast samples with the extracted core and the whole
+       half-LSB source, decision_error_mv is at most 0.63 mV and the
+       worst offset after trim 1.77 mV (`signoff sim
+       signoff/cismix.toml cal --corner fast`). The target is built, and
+       its record at every corner is open.
+
+   * - R14
+     - medium
+     - The dac_step residual and the headroom figures of R2, R3, R5 and
+       R8 were printed and bound by nothing.
+     - Rows of the project's own in signoff/cismix.toml: half_step and
+       dac_settling on dac_step, dac_unit_margin on gain,
+       ota_tail_margin on cmfb, ota_output_low_margin and
+       ota_output_high_margin on startup. The core's device margins go
+       to the margins target (R16).
+     - signoff run of signoff/cismix.toml.
+     - Rows in place and run by CI at every corner.
+
+   * - R15
+     - low
+     - Five of seven schematics were typed out by four generator scripts
+       in two languages, so each size had two sources.
+     - rf_gm, lo_quad, fold_out, bias, cmfb_ota and strongarm are plain
+       xschem schematics. Only trim_dac, a regular array, keeps its
+       generator (xschem/trim_dac_gen.tcl).
+     - Reading.
+     - Fixed.
+
+   * - R16
+     - high
+     - Once mixer_core is extracted flat its devices are renumbered, so
+       the gain bench's saved vectors of M1, M2, M7 and M9 vanish and the
+       post step fails every gain row.
+     - The CI decks print pin-node figures and the margin of a trim_dac
+       unit, which stays a schematic. They no longer include
+       spice/mixer_core.spice, because mixer_core is a listed cell. The
+       core's margins moved to the margins bench, which `make margins`
+       runs with `--schematic` at every corner.
+     - gain rows on the extracted core. `make margins`, recorded in the
+       corner crossings document.
+     - Fixed. gain and gain_typical run on the extracted core.
+
+   * - R17
+     - high
+     - The planted fault dc_block_small patched rf_gm's schematic, which
+       no longer reaches the simulation once the core is drawn.
+     - The circuit fault vbp_replica_half sits in bias, which stays a
+       schematic. It draws the VBP replica as an 8 µm finger, half of an
+       M7 finger, so M7 and M8 carry twice their current and the outputs
+       leave the cascodes no headroom.
+     - faults check of signoff/cismix.toml on gain_typical.
+     - Caught. The schematic gain at typical fell from 19.6 dB to
+       -2.9 dB (`signoff sim signoff/cismix.toml gain --corner typical`
+       on a patched copy).
+
+   * - R18
+     - high
+     - Block benches cannot isolate the pair, quad or fold stage inside
+       the flat extracted core, so a model fitted on the schematic would
+       be compared with an extracted gain.
+     - The model is fitted and compared on the schematic leaves.
+     - model_gain row.
+     - Open. The model is not built yet.
+
+   * - R19
+     - high
+     - A model with the pair fitted into a fixed drain voltage misses the
+       quad source node (1.3 dB), and a 10 ns output pole hides the
+       settling of R11.
+     - Conversion transconductance fitted from rf_gm and lo_quad together,
+       RL_eff and the pole from fold_out with the full IF load.
+     - model_gain row and the logic bench.
+     - Open. The model is not built yet.
+
+   * - R20
+     - medium
+     - Icarus never runs the reset branch when RST_N is low from time
+       zero, so an X state is hidden by the output gating.
+     - The reset test asserts RST_N by a falling edge after time zero and
+       counts X on state and code. The RTL has no declaration
+       initialisers.
+     - logic_reset row and the logic fault.
+     - Open. The reset test is not built yet.
