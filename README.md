@@ -150,9 +150,9 @@ takes 12 CLK cycles from the release of RST_N.
 ## Tools and set-up
 
 The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Verilator,
-Magic 8.3, tclsh 8.6 with tcllib, GNU make and the SKY130 kit under
-`PDK_ROOT`. The layout plot needs Python with the klayout module
-(`PYTHON_EXE`). The
+Magic 8.3, netgen and KLayout (which the sign-off runs for LVS and DRC),
+tclsh 8.6 with tcllib, GNU make and the SKY130 kit under `PDK_ROOT`. The
+layout plot needs Python with the klayout module (`PYTHON_EXE`). The
 sign-off is made by the `signoff` command installed on the machine. Its last
 line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item is listed in signoff/pending.
@@ -163,14 +163,19 @@ that every failing item is listed in signoff/pending.
 | `make layout` | runs layout/mixer_core.tcl in Magic to write build/layout/mixer_core.gds |
 | `make plot` | plots the GDS into doc/mixer_core.png |
 | `make test` | builds everything, runs the Tcl tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make margins` | runs the margins bench on the schematic at every corner and both temperature ends (the core's device margins) |
+| `make crossings` | runs the block benches at the corner crossings of runs/crossings.toml |
+| `make comparator-offset` | runs strongarm alone for 10 seeds at each corner (runs/comparator.toml) |
 
 `bash .ci/run` installs the Debian packages that the build needs (make, git,
-tcl, tcllib and g++ for the Verilator library) and then calls `make test`.
+tcl, tcllib and g++ for the Verilator library), checks that the kit's tools
+are on the path, and then calls `make test`.
 The slow-corner DAC step of the design review is
 `signoff sim signoff/cismix.toml dac_step --corner slow`.
 
 ## Documents
 
 doc/design_review.rst holds the review of the plan, doc/design_notes.rst the
-design failures met and their fixes, and doc/ci_time.rst the CPU time of the
+design failures met and their fixes, doc/corner_crossings.rst the runs at the
+corner crossings and the core's margins, and doc/ci_time.rst the CPU time of the
 sign-off runs.
