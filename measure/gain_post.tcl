@@ -1,10 +1,7 @@
 source [file join [file dirname [info script]] mixer.tcl]
 
 mixer::run {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR is not set"
-    }
-    set data [raw::read [file join $env(SIGNOFF_DIR) gain.raw]]
+    set data [mixer::bench_raw gain.raw]
     mixer::print [mixer::conversion $data]
 
     # trim_dac stays a schematic, so its device can be probed in every view

@@ -153,6 +153,15 @@ proc mixer::print {figures} {
     }
 }
 
+# the raw file that a bench wrote in its signoff run folder
+proc mixer::bench_raw {name} {
+    global env
+    if {![info exists env(SIGNOFF_DIR)]} {
+        return -code error "SIGNOFF_DIR is not set"
+    }
+    return [raw::read [file join $env(SIGNOFF_DIR) $name]]
+}
+
 # runs body and exits non-zero with its message when it fails
 proc mixer::run {body} {
     if {[catch {uplevel 1 $body} message]} {
