@@ -1,34 +1,47 @@
 CI time
 =======
 
-The sign-off configuration signoff/cismix.toml runs the five benches of the
-schematic at three corners. The gain, s11, cmfb and startup rows run each
-corner at -40 °C and 85 °C, the gain_typical and power rows add the typical
-corner at 27 °C, and the calibration rows run 10 mismatch samples at each
-corner. Every ngspice run uses one thread.
+`make test` runs two sign-off configurations. signoff/cismix.toml runs the
+benches of the whole mixer with the core from its extracted layout at three
+corners. The gain, s11, cmfb and startup rows run each corner at -40 °C and
+85 °C, the gain_typical and power rows add the typical corner at 27 °C, the
+calibration rows run 10 mismatch samples at each corner, and dac_step runs
+once at each corner. Its planted fault reruns gain_typical. Then
+signoff/mixer_core.toml runs DRC, LVS and core_gain, the gain case at three
+corners and both temperature ends, and its planted fault reruns LVS. Every
+ngspice run uses one thread.
 
 Measured CPU time
 -----------------
 
 Each figure is the user CPU time of one ngspice run of the deck that
-`signoff sim` wrote, rerun alone with `/usr/bin/time` on this machine (8
-cores).
+`signoff sim` wrote, rerun alone on this machine (8 cores).
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Core
      - CPU time
-   * - cal, slow corner, sample 1 (1.7 µs transient, d_cosim)
-     - 88 s
    * - gain, typical corner (1 µs transient)
+     - schematic
      - 97 s
-   * - startup, slow corner at -40 °C (4 µs transient, no LO)
-     - 3.2 s
-   * - cmfb, fast corner at -40 °C (op and AC)
-     - 1.2 s
-   * - s11, fast corner at -40 °C (op and AC)
-     - 1.3 s
+   * - core_gain, typical corner at 85 °C (1 µs transient)
+     - extracted
+     - 284 s
+   * - cal, slow corner, sample 1 (1.7 µs transient, d_cosim, Gear)
+     - extracted
+     - 305 s
+   * - cal, slow corner, sample 1 (trapezoidal)
+     - schematic
+     - 88 s
+   * - startup, cmfb, s11
+     - schematic
+     - 1 s to 3 s
+
+The extracted core has one transistor for each drawn finger (242 in all)
+against 20 multi-finger devices in the schematic, which makes a transient run
+about three times as long.
 
 Projection
 ----------
@@ -41,39 +54,29 @@ Projection
      - CPU time
    * - cal
      - 30
-     - 44 min
-   * - gain
-     - 7
-     - 11 min
-   * - startup, cmfb, s11
-     - 18
-     - 0.5 min
-   * - planted fault dc_block_small (gain at typical)
+     - 150 min
+   * - gain and core_gain
+     - 13
+     - 62 min
+   * - planted fault vbp_replica_half (gain at typical)
      - 1
-     - 1.6 min
+     - 5 min
+   * - startup, cmfb, s11, dac_step
+     - 21
+     - 2 min
 
-The total is about 57 CPU minutes, so about 8 minutes of simulation on 8
-cores, plus the Tcl post steps (about 2 s for each gain or cal run) and the
-build. The dac_step bench carries no row, so `signoff run` does not run it.
+The total is about 220 CPU minutes, so about 28 minutes of simulation on 8
+cores if every core stays busy, plus the Tcl post steps, the build, DRC and
+LVS.
 
 Measured CI
 -----------
 
-`bash .ci/run` on a fresh clone with an empty HOME took 13 min 17 s of wall
-time and 71.8 min of user CPU time on this machine, including the package
-installation, the build, the Tcl tests and `signoff run`. Within it the spec
-check took 665 s and the planted fault 114 s. This is well inside the 30
-minutes that CI aims at.
-
-Drawn core
-----------
-
-signoff/mixer_core.toml runs core_gain, the gain case with the extracted core,
-at three corners and two temperatures, six runs in all. The extracted core has
-one transistor for each finger (242 in all), so one run of this deck took 284 s
-of user CPU time at the typical corner and 85 °C, rerun alone as above, against
-97 s for the schematic gain run. The six runs add about 28 CPU minutes, or
-about 4 minutes on 8 cores, to the projection above. Its planted fault is
-caught by LVS in a few seconds. The whole
-`signoff run signoff/mixer_core.toml -j 2` took 16 min 9 s of wall time and
-32.1 min of user CPU time on this machine while other jobs shared it.
+`bash .ci/run` on a fresh clone of commit 9a039ce with an empty HOME took
+49 min 32 s of wall time and 260.5 min of user CPU time on this machine,
+while one other job of two ngspice runs at a time shared it. Within it the
+spec check of signoff/cismix.toml took 2276 s, its planted fault 316 s, and
+the spec check of signoff/mixer_core.toml 352 s. DRC took 9 s and LVS 2 s.
+This is over the 30 minutes that CI aims at. The 10 slow calibration samples
+are the longest runs and start last, so the spec check ends with fewer runs
+than cores for its last ten minutes.

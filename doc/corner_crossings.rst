@@ -352,7 +352,11 @@ its own temperature and at -40 °C and 85 °C:
    signoff sim signoff/cismix.toml margins --schematic --corner fast --at temp=-40,85
 
 The logs are left in build/margins/ and the figures in
-build/margins/figures.txt. The crossings' figures come from the margins runs
+build/margins/figures.txt. The runs below and those of the crossings were made
+while rf_gm and lo_quad still carried 10 fF wire estimates on their inner
+nets, which the drawn core has since replaced. Those capacitors do not move
+the operating point, and at typical and 85 °C the schematic gain without them
+is 19.3 dB. The crossings' figures come from the margins runs
 of `make crossings` above.
 
 .. list-table::

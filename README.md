@@ -27,36 +27,46 @@ fold nodes until the IF offset is nulled.
 
 ## Results
 
-Every figure below is from a simulation of the schematic (xschem leaves and the
-SPICE parents) with the kit's models, made on this machine with
-`signoff sim signoff/cismix.toml BENCH --corner CORNER` for the bench and
-corner named. rf_gm and lo_quad still carried 10 fF wire estimates on their
-internal nets when these runs were made. The drawn core has replaced them, and
-its own figures are under Layout below. Each corner runs at its own temperature (typical 27 °C, slow
--40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these is
-given. Calibration figures are the worst of 10 fixed-seed mismatch samples.
-The worst figure of every row was the same in the CI run of
-`signoff run signoff/cismix.toml` on a fresh clone (its spec/table.md).
+The figures below come from the CI run of `signoff run signoff/cismix.toml`
+on a fresh clone of this repository (its spec/table.md and spec/values.csv),
+with the kit's models. The core (mixer_core) is simulated from its extracted
+layout, capacitance only, and bias, cmfb_ota, trim_dac and strongarm from
+their schematics. Each corner runs at its own temperature (typical 27 °C,
+slow -40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of
+these is given. Calibration figures are the worst of 10 fixed-seed mismatch
+samples at each corner.
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.6 (19.1 at 85 °C) | 19.5 | 18.1 | gain |
-| supply power (mW) | ≤ 10 | 3.03 | 2.50 | 3.60 | gain |
-| S11 at 2.45 GHz (dB) | ≤ -10 | -35.0 | -22.8 | -21.7 | s11 |
-| offset after trim, worst sample (mV) | ≤ 15 | 4.3 | 3.6 | 7.7 | cal |
+| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.7 (19.2 at 85 °C) | 19.5 | 18.2 | gain |
+| supply power (mW) | ≤ 10 | 3.04 | | | gain |
+| S11 at 2.45 GHz (dB) | ≤ -10 | -31.6 | -22.3 | -22.6 | s11 |
+| offset after trim, worst sample (mV) | ≤ 15 | 2.4 | 3.5 | 1.8 | cal |
 | calibration cycles | ≤ 16 | 12 | 12 | 12 | cal |
-| trim code over the samples | | 27 to 38 | 27 to 39 | 27 to 38 | cal |
-| offset before trim, sigma (mV) | ≤ 40, stretch | 15.7 | 17.1 | 14.0 | cal |
-| CM loop phase margin (°) | ≥ 45 | 64.0 | 69.4 | 60.4 | cmfb |
-| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 5.0 | 3.6 | 6.5 | startup |
-| least Vds - Vdsat of M1, M2 (V) | > 0 | 0.15 | 0.15 | 0.16 | gain |
-| least Vsd - Vsat of M7, M9, DAC unit (V) | > 0 | 0.22 | 0.14 | 0.19 | gain |
-| OTA tail Vds - Vdsat (V) | > 0 | 0.23 | 0.13 | 0.32 | cmfb |
+| trim code over the samples | | 26 to 46 | 27 to 47 | 25 to 45 | cal |
+| largest settled input decided wrongly (mV) | | 0.73 | 1.39 | 0.63 | cal |
+| offset before trim, sigma (mV) | ≤ 40, stretch | 19.9 | 22.2 | 17.2 | cal |
+| CM loop phase margin (°) | ≥ 45 | 63.1 | 69.7 | 58.4 | cmfb |
+| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 4.9 | 3.2 | 6.7 | startup |
+| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.500 | 0.500 | 0.500 | dac_step |
+| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.07 | 0.14 | 0.03 | dac_step |
+| least Vsd - Vsat of a DAC unit (V) | ≥ 0.05 | 0.26 | 0.29 | 0.22 | gain |
+| OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.13 | 0.32 | cmfb |
+| OTA output from the nearer rail (V) | ≥ 0.2 | 0.64 | 0.58 | 0.73 | startup |
 
-The calibration search takes DONE high at 1.46 µs in every sample, 12 CLK
-cycles after RST_N is released at 255 ns. The model rows (gain agreement and
-the compression point) and the logic rows are not built yet and stand in
-signoff/pending, which `make test` prints.
+The limits of the last five rows are the project's own, set in
+signoff/cismix.toml with their reasons. The calibration search takes DONE
+high at 1.46 µs in every sample, 12 CLK cycles after RST_N is released at
+255 ns. The model rows (gain agreement and the compression point) and the
+logic rows are not built yet and stand in signoff/pending, which `make test`
+prints.
+
+The core's own device margins need the schematic, because the extracted core
+renumbers its devices. `make margins` runs the gain case on the schematic at
+every corner and both temperature ends. The least Vds - Vdsat of M1 and M2
+over the LO period is 0.15 V and that of M7 and M9 is 0.145 V (M9 at slow,
+85 °C). The schematic gain is 19.3 dB at typical and 85 °C, against 19.2 dB
+extracted. doc/corner_crossings.rst gives these runs and the corner crossings.
 
 ## Layout
 
@@ -94,9 +104,9 @@ the conversion gain of the whole mixer with the extracted core
 (benches/core_gain.sp, the gain case of benches/gain.sp with mixer_core from
 the layout), at least 12 dB at every corner at -40 °C and 85 °C. Its planted
 fault quad_lo_swapped (tests/faults/quad_lo_swapped.patch) gives M6 the GLN
-phase, so that M5 and M6 both see GLN, and LVS catches it. The whole
-`signoff run signoff/mixer_core.toml` passed on this machine with these
-figures (extracted core, capacitance only):
+phase, so that M5 and M6 both see GLN, and LVS catches it. In the CI run of
+`signoff run signoff/mixer_core.toml` on a fresh clone the configuration ended
+in SIGNOFF PASS with these figures (extracted core, capacitance only):
 
 | corner | gain at -40 °C (dB) | gain at 85 °C (dB) | power at 85 °C (mW) |
 |---|---|---|---|
@@ -109,11 +119,8 @@ gives 19.3 dB (`signoff sim signoff/cismix.toml gain --corner typical --at
 temp=85`), so the drawn core costs about 0.1 dB. doc/design_notes.rst tells
 how the first layout lost 0.2 dB and what was changed.
 
-signoff/cismix.toml still lists mixer_core without its layout key, so its gain
-and s11 rows simulate the schematic core. S11 with the extracted core was
-checked once by hand, with build/extracted/mixer_core.spice put in place of
-the schematic core in the s11 runs of `signoff sim signoff/cismix.toml s11`.
-It was -22.3 dB at worst (slow, 85 °C), against -22.6 dB for the schematic.
+signoff/cismix.toml gives mixer_core its layout key, so every bench of that
+configuration, the calibration included, simulates the extracted core.
 
 ## Ports
 
