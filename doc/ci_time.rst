@@ -40,7 +40,7 @@ Each figure is the user CPU time of one ngspice run of the deck that
      - 1 s to 3 s
 
 The extracted core has one transistor for each drawn finger (242 in all)
-against 20 multi-finger devices in the schematic, which makes a transient run
+against 13 multi-finger transistors in the schematic, which makes a transient run
 about three times as long.
 
 Projection
