@@ -27,10 +27,10 @@ simulation.
        residual is within ±½ LSB. Comparator inputs of about 10 µm² each
        keep the offset sigma at or below 2 mV.
      - offset_trimmed row, 10 seeds at every corner (cal bench).
-       The comparator offset make target and the logic bench sweep are
-       not built yet.
-     - Met on the schematic, worst 7.7 mV at fast. Open for the
-       make target and the logic bench.
+       `make comparator-offset`, 10 seeds at each corner. The logic
+       bench sweep is not built yet.
+     - Met with the extracted core, worst 3.5 mV at slow. Comparator
+       sigma at most 1.92 mV (fast). Open for the logic bench.
 
    * - R2
      - high
@@ -186,8 +186,10 @@ as extracted simulate mixer_core from its layout, capacitance only.
      - Over the 10 fast samples with the extracted core and the whole
        half-LSB source, decision_error_mv is at most 0.63 mV and the
        worst offset after trim 1.77 mV (`signoff sim
-       signoff/cismix.toml cal --corner fast`). The target is built, and
-       its record at every corner is open.
+       signoff/cismix.toml cal --corner fast`). The standalone sigma is
+       0.98 mV at typical, 0.95 mV at slow and 1.92 mV at fast, and fast
+       sample 4 alone has -4.78 mV, which explains the first circuit's
+       in-loop error (comparator offset document).
 
    * - R14
      - medium

@@ -184,5 +184,6 @@ The slow-corner DAC step of the design review is
 
 doc/design_review.rst holds the review of the plan, doc/design_notes.rst the
 design failures met and their fixes, doc/corner_crossings.rst the runs at the
-corner crossings and the core's margins, and doc/ci_time.rst the CPU time of the
-sign-off runs.
+corner crossings and the core's margins, doc/comparator_offset.rst the
+comparator's own offset over 10 seeds at each corner, and doc/ci_time.rst the
+CPU time of the sign-off runs.
