@@ -5,8 +5,8 @@ The plan of cismix was reviewed against the specification before design work
 started, by working concrete cases through it at the worst corner. Each fault
 that could be shown is listed below with its fix and the bench or run that
 covers it. A second reading of the plan added R11. The status column says what
-has been run so far. Every run named in this first table is a schematic
-simulation.
+has been run so far. A run named in this first table is a schematic
+simulation unless it is marked extracted.
 
 .. list-table::
    :header-rows: 1
