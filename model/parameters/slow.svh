@@ -1,0 +1,12 @@
+// provisional values from the budgets of the slow corner, until the fit writes this file
+        .GM         (5.0e-3),
+        .G3         (0.0),
+        .ETA        (0.80),
+        .RL         (4.2e3),
+        .TAU        (26e-9),
+        .FOLD       (150e-6),
+        .SWING      (0.6),
+        .OFFSET     (0.0),
+        .LSB        (4.3e-3),
+        .HALF_STEP  (-2.15e-3),
+        .CMP_OFFSET (0.0),
