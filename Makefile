@@ -28,6 +28,7 @@ include rtl/cosim.mk
 include layout/layout.mk
 include runs/crossings.mk
 include runs/comparator.mk
+include runs/model.mk
 
 cosim: build/cosim/sar_cal_cosim.so
 

@@ -59,7 +59,7 @@ module gain_case;
     initial begin
         #500000;
         repeat (5001) begin
-            $fdisplay(output_file, "%.6e %.9e %.9e", $realtime * 1e-12, rf, if_out);
+            $fdisplay(output_file, "%.6e %.9e", $realtime * 1e-12, if_out);
             #100;
         end
         $fclose(output_file);

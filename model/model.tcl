@@ -1,0 +1,234 @@
+set root [pwd]
+source [file join $root measure mixer.tcl]
+source [file join $root model fit.tcl]
+
+namespace eval model {
+    variable root
+    variable run
+    variable benches [file join $::root model benches]
+    variable rf_hz 2.452e9
+    variable if_hz 2.0e6
+}
+
+proc model::environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        return -code error "$name is not set"
+    }
+    return $env($name)
+}
+
+proc model::write {name text} {
+    variable run
+    set channel [open [file join $run $name] w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# runs one deck of model/benches in the run folder; every name in wanted
+# must be printed as "name = value"
+proc model::spice {deck {wanted {}}} {
+    variable run
+    variable benches
+    file copy -force [file join $benches $deck.sp] [file join $run $deck.sp]
+    set log [file join $run $deck.log]
+    if {[catch {exec -ignorestderr ngspice -b $deck.sp > $log 2>@1} message]} {
+        return -code error "ngspice $deck.sp failed: $message (see $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|.*[Ee]rror:|.*Timestep too small).*$} $text line]} {
+        return -code error "ngspice $deck.sp: $line"
+    }
+    set values [dict create]
+    foreach name $wanted {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
+            return -code error "ngspice $deck.sp printed no $name"
+        }
+        dict set values $name [fit::number $name $value]
+    }
+    return $values
+}
+
+proc model::raw {name} {
+    variable run
+    return [raw::read [file join $run $name]]
+}
+
+# fundamental of positive minus negative over a whole number of periods
+proc model::tone {data positive negative frequency t0 t1} {
+    set time [raw::vector $data time]
+    set values [signal::difference [raw::vector $data $positive] [raw::vector $data $negative]]
+    return [lindex [signal::tone $time $values $frequency $t0 $t1] 0]
+}
+
+# conversion gain of the model in Icarus at one peak pin voltage
+proc model::model_gain {amplitude} {
+    variable run
+    variable if_hz
+    set output [file join $run model_if.txt]
+    file delete $output
+    if {[catch {exec vvp -n [file join $run gain_case.vvp] +rf_v=$amplitude +out=$output} message]} {
+        return -code error "the model's gain case failed: $message"
+    }
+    set channel [open $output r]
+    set times {}
+    set values {}
+    foreach line [split [read $channel] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {[scan $line {%g %g %n} time value consumed] != 3 || $consumed != [string length $line]} {
+            close $channel
+            return -code error "unreadable line in the model's output: '$line'"
+        }
+        lappend times $time
+        lappend values $value
+    }
+    close $channel
+    if {[llength $times] < 5000} {
+        return -code error "the model's output holds [llength $times] samples, not a whole window"
+    }
+    set if_amplitude [lindex [signal::tone $times $values $if_hz 500e-9 1000e-9 5000] 0]
+    return [expr {20.0 * log10($if_amplitude / $amplitude)}]
+}
+
+# run folder, the listed blocks from signoff and the core leaves from the build
+proc model::prepare {} {
+    variable run
+    global root
+
+    set run [environment SIGNOFF_DIR]
+    set header [environment SIGNOFF_HEADER]
+    set netlist [environment SIGNOFF_NETLIST]
+    cd $run
+
+    set blocks ".include $header\n.include $netlist\n"
+    foreach leaf {rf_gm lo_quad fold_out} {
+        set path [file join $root build netlist $leaf.spice]
+        if {![file exists $path]} {
+            return -code error "$path is missing, run make build"
+        }
+        append blocks ".include $path\n"
+    }
+    write blocks.spice $blocks
+    set channel [open [file join $root spice cismix.spice] r]
+    set parent [string map [list {$ROOT} $root] [read $channel]]
+    close $channel
+    write cismix.spice $parent
+    write mixer.spice ".include [file join $root spice mixer_core.spice]\n.include cismix.spice\n.include [file join $root benches gain_case.inc]\n"
+}
+
+# every parameter of the model from the block benches
+proc model::fit {} {
+    global root
+
+    # fold and load, trim code and clip
+    set fold [spice fold {vfold fold_a vsource offset_32_v offset_half_v offset_0_v offset_63_v
+                          z_low_ohm phase_low_rad z_if_ohm phase_if_rad}]
+    set parameters [fit::load 10e3 [dict get $fold z_low_ohm] [dict get $fold phase_low_rad] \
+                        2e6 [dict get $fold phase_if_rad]]
+    set parameters [dict merge $parameters [fit::trim {0 32 63} \
+        [list [dict get $fold offset_0_v] [dict get $fold offset_32_v] [dict get $fold offset_63_v]] \
+        [dict get $fold offset_half_v]]]
+    set sweep [raw fold.raw]
+    set drawn [lmap current [raw::vector $sweep i(i-sweep)] {expr {2.0 * $current}}]
+    set outputs [signal::difference [raw::vector $sweep v(ifn)] [raw::vector $sweep v(ifp)]]
+    set cascode [raw::vector $sweep {i(@m.xfold.xm9.msky130_fd_pr__pfet_01v8_lvt[id])}]
+    set parameters [dict merge $parameters [fit::clip $drawn $outputs $cascode]]
+
+    # pair and quad with the quad drains at the fold-node voltage
+    write operating.spice ".param vfold=[dict get $fold vfold]\n"
+    spice quad
+    set data [raw quad.raw]
+    set rf [tone $data v(rfp) v(rfn) 2.452e9 50e-9 550e-9]
+    set drawn_if [tone $data i(vqn) i(vqp) 2.0e6 50e-9 550e-9]
+    set conversion [expr {$drawn_if / $rf}]
+    set time [raw::vector $data time]
+    set source [expr {([signal::mean $time [raw::vector $data v(dp)] 50e-9 550e-9] + \
+                       [signal::mean $time [raw::vector $data v(dn)] 50e-9 550e-9]) / 2.0}]
+
+    # pair alone, drains at the quad's mean source voltage
+    write operating.spice ".param vsource=$source\n"
+    spice pair
+    set amplitudes {}
+    set currents {}
+    set t1 [expr {10e-9 + 50.0 / 2.452e9}]
+    foreach k {0 1 2} {
+        set data [raw pair$k.raw]
+        lappend amplitudes [tone $data v(rfp) v(rfn) 2.452e9 10e-9 $t1]
+        lappend currents [tone $data i(vdn) i(vdp) 2.452e9 10e-9 $t1]
+    }
+    set parameters [dict merge $parameters [fit::pair $amplitudes $currents]]
+    dict set parameters ETA [fit::efficiency $conversion [dict get $parameters GM]]
+
+    # comparator
+    set comparator [spice comparator {offset_mv}]
+    dict set parameters CMP_OFFSET [expr {1e-3 * [dict get $comparator offset_mv]}]
+    return $parameters
+}
+
+# the model's gain case, compiled with the fitted parameters
+proc model::compile {parameters} {
+    variable run
+    global root
+    write model_parameters.svh [fit::parameters $parameters "the [environment SIGNOFF_CORNER] corner"]
+    if {[catch {exec iverilog -g2012 -I $run -o [file join $run gain_case.vvp] \
+                    [file join $root model cismix_model.sv] [file join $root model gain_case.sv]} message]} {
+        return -code error "iverilog failed: $message"
+    }
+}
+
+# the transistor gain case on the same leaves, at one available RF power
+proc model::transistor_gain {dbm} {
+    write operating.spice ".csparam rf_emf=[fit::amplitude $dbm]\n"
+    spice gain
+    return [dict get [mixer::conversion [raw gain.raw]] gain_db]
+}
+
+proc model::main {} {
+    prepare
+    set parameters [fit]
+    compile $parameters
+
+    # gain and compression of the model
+    set model_db [model_gain [fit::amplitude -30.0]]
+    set powers {-30.0}
+    set gains [list $model_db]
+    for {set power -20.0} {$power <= 10.0} {set power [expr {$power + 1.0}]} {
+        lappend powers $power
+        lappend gains [model_gain [fit::amplitude $power]]
+        if {[lindex $gains end] < $model_db - 1.0} {
+            break
+        }
+    }
+    set ip1db [fit::compression $powers $gains]
+
+    set transistor [transistor_gain -30.0]
+    mixer::print [dict create \
+        gain_db [format %.3f $model_db] \
+        transistor_gain_db [format %.3f $transistor] \
+        gain_error_db [format %.3f [expr {abs($model_db - $transistor)}]] \
+        ip1db_dbm [format %.2f $ip1db]]
+    print_parameters $parameters
+}
+
+proc model::print_parameters {parameters} {
+    mixer::print [dict create \
+        gm_ms [format %.4f [expr {1e3 * [dict get $parameters GM]}]] \
+        g3 [format %.4g [dict get $parameters G3]] \
+        eta [format %.4f [dict get $parameters ETA]] \
+        rl_kohm [format %.4f [expr {1e-3 * [dict get $parameters RL]}]] \
+        tau_ns [format %.3f [expr {1e9 * [dict get $parameters TAU]}]] \
+        fold_ua [format %.2f [expr {1e6 * [dict get $parameters FOLD]}]] \
+        swing_v [format %.4f [dict get $parameters SWING]] \
+        lsb_mv [format %.4f [expr {1e3 * [dict get $parameters LSB]}]] \
+        half_step_mv [format %.4f [expr {1e3 * [dict get $parameters HALF_STEP]}]] \
+        offset_mv [format %.4f [expr {1e3 * [dict get $parameters OFFSET]}]] \
+        cmp_offset_mv [format %.4f [expr {1e3 * [dict get $parameters CMP_OFFSET]}]]]
+}
+
+if {[info script] eq $::argv0} {
+    mixer::run model::main
+}
