@@ -28,6 +28,7 @@ include rtl/cosim.mk
 include layout/layout.mk
 include runs/crossings.mk
 include runs/comparator.mk
+include flow/flow.mk
 
 cosim: build/cosim/sar_cal_cosim.so
 

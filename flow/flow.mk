@@ -1,0 +1,4 @@
+.PHONY: flow
+
+flow:
+	tclsh flow/logic_flow.tcl
