@@ -29,6 +29,7 @@ include layout/layout.mk
 include runs/crossings.mk
 include runs/comparator.mk
 include runs/model.mk
+include flow/flow.mk
 
 cosim: build/cosim/sar_cal_cosim.so
 
