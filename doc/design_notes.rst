@@ -179,3 +179,14 @@ after trim, and with Gear's method in 305 s with 2.8 mV, both at code 30
 after 12 cycles (ngspice on the deck that `signoff sim signoff/cismix.toml
 cal --corner slow --samples 2` wrote, extracted core). The cal deck now
 integrates with Gear's method.
+
+Fold bench with the quad at rest
+--------------------------------
+
+The first fold bench of the model let the pair and quad set the fold nodes'
+operating point with the LO at rest. All four quad devices then conduct, and
+through both pair drains they join FP and FN, so the differential load read
+3.27 kΩ at slow against 4.14 kΩ with ideal current sinks at the fold nodes. In
+operation each fold node sees one pair drain at a time. The bench now holds
+the quad gates in one LO phase at the peak swing (±0.315 V about VLO), which
+gives 4.10 kΩ. The quad's own output conductance takes the remaining 1 %.

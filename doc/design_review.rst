@@ -115,9 +115,13 @@ simulation unless it is marked extracted.
      - medium
      - A model with only a cubic pair term reports a compression point that
        the transistors do not have.
-     - Model clip at the fold current and the cascode headroom.
-     - Model and its -15 dBm make target are not built yet.
-     - Open, listed in signoff/pending.
+     - The model clips the cascode current at twice the fold current and
+       the output at the swing where the fold_out DC sweep's slope has
+       halved, both fitted at every corner (model document).
+     - `make compression`: the model and the transistor gain case at
+       -30, -15 and -10 dBm at slow, recorded in the model document.
+     - Recorded. At -15 dBm the transistors lose 0.26 dB and the model
+       0.04 dB, so the model's compression point is optimistic.
 
    * - R10
      - medium
@@ -235,29 +239,45 @@ as extracted simulate mixer_core from its layout, capacitance only.
        schematic. It draws the VBP replica as an 8 µm finger, half of an
        M7 finger, so M7 and M8 carry twice their current and the outputs
        leave the cascodes no headroom.
-     - faults check of signoff/cismix.toml on gain_typical.
+       The fault half_lsb_quarter, which moves a figure of the model,
+       sits in trim_dac. It draws the half-LSB source at twice the unit
+       length, so that source carries about half a unit, a quarter LSB.
+     - faults check of signoff/cismix.toml, vbp_replica_half on
+       gain_typical and half_lsb_quarter on half_step.
      - Caught. The schematic gain at typical fell from 19.6 dB to
        -2.9 dB (`signoff sim signoff/cismix.toml gain --corner typical`
-       on a patched copy).
+       on a patched copy). With half_lsb_quarter, half_step_lsb reads
+       0.224 at typical and the model's HALF_STEP moves from -1.94 mV
+       to -0.87 mV (`signoff sim signoff/cismix.toml dac_step` and
+       `model`, `--corner typical`, on a patched copy).
 
    * - R18
      - high
      - Block benches cannot isolate the pair, quad or fold stage inside
        the flat extracted core, so a model fitted on the schematic would
        be compared with an extracted gain.
-     - The model is fitted and compared on the schematic leaves.
-     - model_gain row.
-     - Open. The model is not built yet.
+     - The model bench includes the schematic netlists of rf_gm, lo_quad
+       and fold_out by path, places the core's wire estimates in each of
+       its decks, and runs its own transistor gain case on those leaves.
+     - model_gain row at every corner (model bench).
+     - Met on the schematic, gain error 0.18 dB at typical, 0.20 dB at
+       slow and 0.19 dB at fast (`signoff sim signoff/cismix.toml model
+       --corner CORNER`).
 
    * - R19
      - high
      - A model with the pair fitted into a fixed drain voltage misses the
        quad source node (1.3 dB), and a 10 ns output pole hides the
        settling of R11.
-     - Conversion transconductance fitted from rf_gm and lo_quad together,
-       RL_eff and the pole from fold_out with the full IF load.
-     - model_gain row and the logic bench.
-     - Open. The model is not built yet.
+     - The conversion transconductance comes from rf_gm and lo_quad with
+       the quad drains held at the fold-node voltage, and RL and the pole
+       from fold_out with the full IF load, the trim DAC and the
+       comparator.
+     - model_gain row and the logic bench, which reads the slow corner's
+       fitted parameters.
+     - Met on the schematic. The fitted pole is 23.8 ns at typical,
+       26.0 ns at slow and 20.8 ns at fast, and the switching efficiency
+       0.913 to 0.936.
 
    * - R20
      - medium

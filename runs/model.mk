@@ -6,4 +6,4 @@ compression: build
 # the slow corner's fitted parameters, which the logic bench reads
 model-parameters: build
 	signoff sim signoff/cismix.toml model --corner slow --out build/signoff/model_slow
-	cp build/signoff/model_slow/spec/model/slow/model_parameters.svh model/parameters/slow.svh
+	sed '1s|$$| (make model-parameters)|' build/signoff/model_slow/spec/model/slow/model_parameters.svh > model/parameters/slow.svh
