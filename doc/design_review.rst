@@ -121,7 +121,8 @@ simulation unless it is marked extracted.
      - `make compression`: the model and the transistor gain case at
        -30, -15 and -10 dBm at slow, recorded in the model document.
      - Recorded. At -15 dBm the transistors lose 0.26 dB and the model
-       0.04 dB, so the model's compression point is optimistic.
+       0.04 dB, and at -10 dBm 1.96 dB and 1.90 dB. The model's
+       compression point at slow is -11.2 dBm.
 
    * - R10
      - medium

@@ -181,30 +181,37 @@ Compression
 
 `make compression` runs runs/compression.toml, whose command
 model/compression.tcl fits the model at the slow corner and runs the model
-and the transistor gain case at -30 dBm and -15 dBm. In the run of
-`signoff sim runs/compression.toml compression --corner slow`:
+and the transistor gain case at -30, -15 and -10 dBm. In the run of
+`signoff sim runs/compression.toml compression --corner slow` (model, and
+transistors on the schematic core):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Model
-     - Transistors (schematic)
+     - Transistors
    * - gain at -30 dBm (dB)
      - 21.21
      - 21.01
    * - gain at -15 dBm (dB)
      - 21.17
      - 20.76
-   * - drop (dB)
+   * - gain at -10 dBm (dB)
+     - 19.31
+     - 19.05
+   * - drop at -15 dBm (dB)
      - 0.04
      - 0.26
+   * - drop at -10 dBm (dB)
+     - 1.90
+     - 1.96
 
-The model's gain drop at -15 dBm is 0.22 dB smaller than that of the
-transistors, and its gain at -15 dBm lies 0.42 dB above theirs. At -15 dBm
-the peak IF current of one side is about 117 µA against a fold current of
-145 µA, so the model's hard clip is not reached, while the transistors
-already compress softly as the cascode current and its transconductance fall.
-The model's compression point (-11.2 dBm at slow) is therefore optimistic by
-an amount that this check does not measure beyond -15 dBm. The transistor
-gain case was not run at higher power.
+At -15 dBm the peak IF current of one side is about 117 µA against a fold
+current of 145 µA, so the model's hard clip is not reached, while the
+transistors already compress softly as the cascode current and its
+transconductance fall. The model's drop is 0.22 dB smaller there. At -10 dBm
+both are past the clip and the drops agree within 0.07 dB, so the model's
+compression point at slow (-11.2 dBm) lies close to that of the transistors,
+which falls between -15 and -10 dBm. The gain at each power agrees within the
+1 dB of the row model_gain (0.42 dB at -15 dBm).
