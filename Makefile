@@ -25,6 +25,7 @@ build/netlist/mixer_core.spice: spice/mixer_core.spice $(CORE_LEAVES:%=build/net
 	cat $^ > $@
 
 include rtl/cosim.mk
+include rtl/logic.mk
 include layout/layout.mk
 include runs/crossings.mk
 include runs/comparator.mk

@@ -1,0 +1,5 @@
+.PHONY: logic
+
+logic:
+	tclsh rtl/logic.tcl logic
+	tclsh rtl/logic.tcl logic_reset
