@@ -262,7 +262,8 @@ keeps range in both directions. The residual 140 ns after a 16-unit DAC step,
 which the trials of bits 4, 3 and 2 wait for, is within the 1.8 mV that the
 offset budget allows for DAC settling. No block stopped working or missed a
 row at a crossing, so no block was changed and no crossing is kept as a row of
-its own.
+its own. These runs used the search of that time, with 12 cycles. The search
+now takes 15 cycles, and the crossings were not run again with it.
 
 The least figures of the crossings are the gain at fast_hot_low (17.80 dB,
 5.8 dB above the limit), and the pair and M7 margins at slow_passives_low

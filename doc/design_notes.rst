@@ -33,7 +33,8 @@ differential time constant at slow is about four times that of the plan. A
 (`signoff sim signoff/cismix.toml dac_step --corner slow`, schematic). The
 trials of bits 4, 3 and 2 therefore get one more clock cycle and are decided
 140 ns after the code changes, when 0.13 mV is left. Every bench carries the
-heavier load.
+heavier load. The logic bench later showed that the other trials need the
+extra cycle too (see the search decided before the DAC settled, below).
 
 Common-mode loop phase margin at fast and cold
 ----------------------------------------------
@@ -190,3 +191,18 @@ through both pair drains they join FP and FN, so the differential load read
 operation each fold node sees one pair drain at a time. The bench now holds
 the quad gates in one LO phase at the peak swing (±0.315 V about VLO), which
 gives 4.10 kΩ. The quad's own output conductance takes the remaining 1 %.
+
+Search decided before the DAC settled
+-------------------------------------
+
+The first search gave the trials of bits 4, 3 and 2 one extra cycle. On the
+logic bench, with the model's IF pole of 26 ns fitted at slow, 525 of 70940
+checks failed, each a final code one LSB from the best one. Bits 1 and 0
+were decided 40 ns after their code step, when a 2-unit step of 8.1 mV still
+lacked 1.7 mV, and the 16-unit step of bit 4 still lacked 0.3 mV after its
+extra cycle. The cal rows had passed, because a residual of that size lies
+within the 15 mV limit. Every trial after the first now waits one extra
+cycle and the trial of bit 4 two (a two-bit settling count in sar_cal), so
+the search takes 15 cycles and the logic bench passes with a worst residual
+of 2.17 mV against 2.23 mV. The cal bench reads the offset after trim from
+1.90 µs to 2.00 µs, 140 ns after DONE, and stops at 2.0 µs.

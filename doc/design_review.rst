@@ -28,9 +28,13 @@ simulation unless it is marked extracted.
        keep the offset sigma at or below 2 mV.
      - offset_trimmed row, 10 seeds at every corner (cal bench).
        `make comparator-offset`, 10 seeds at each corner. The logic
-       bench sweep is not built yet.
+       bench sweeps the untrimmed offset over ±153 mV with comparator
+       offsets of 0 and ±9 mV, at 60 % and 40 % duty, and requires the
+       residual within the comparator offset + ½ LSB + 0.2 mV.
      - Met with the extracted core, worst 3.5 mV at slow. Comparator
-       sigma at most 1.92 mV (fast). Open for the logic bench.
+       sigma at most 1.92 mV (fast). Logic bench met on the model with
+       the slow parameters, worst residual 2.17 mV against 2.23 mV
+       (`tclsh rtl/logic.tcl logic`).
 
    * - R2
      - high
@@ -88,10 +92,11 @@ simulation unless it is marked extracted.
        from the SR latch's power-up state.
      - CMP_EN changes on a falling CLK edge, the first gated high phase
        evaluates 100000 and RST_N clears the SR latch.
-     - cal bench at every corner. The logic bench with a wrong first
-       decision is not built yet.
-     - Search ends in 12 cycles at every corner on the schematic.
-       Open for the logic bench.
+     - cal bench at every corner. The logic bench presets the
+       comparator latch to the wrong decision and to X before its first
+       gated edge at ±60 mV, and runs a plain -60 mV case.
+     - Met. The preset never reaches the code, and the -60 mV case
+       ends within ½ LSB (logic bench, model).
 
    * - R7
      - medium
@@ -138,14 +143,17 @@ simulation unless it is marked extracted.
        16-step move after the first decision is still 9.3 mV short at the
        second decision.
      - Every bench that has the IF outputs carries 2 pF to VSS on each side
-       and 2 pF with 50 kΩ between them. The trials of bits 4, 3 and 2 get
-       one extra clock cycle, and the offset after trim is read from 1.60 µs
-       to 1.70 µs.
+       and 2 pF with 50 kΩ between them. The trials of bits 4, 3 and 2 got
+       one extra clock cycle. Once the logic bench ran on the model's 26 ns
+       pole, every trial after the first got one extra cycle and the trial
+       of bit 4 two, 15 cycles in all, and the offset after trim is read
+       from 1.90 µs to 2.00 µs (design notes).
      - dac_step bench at slow: a 16-unit step leaves 9.7 mV after
        40 ns with 2 pF across the outputs and 0.4 mV without. The extra
        cycle decides 140 ns after the code change, with 0.13 mV left.
-       offset_trimmed and cal_cycles rows run with the heavier load.
-     - Held for the plan, fixed.
+       offset_trimmed and cal_cycles rows run with the heavier load, and
+       the logic bench checks every decision on the model.
+     - Fixed. 15 cycles at every corner, against 16.
 
 Second round
 ------------
@@ -287,5 +295,8 @@ as extracted simulate mixer_core from its layout, capacitance only.
      - The reset test asserts RST_N by a falling edge after time zero and
        counts X on state and code. The RTL has no declaration
        initialisers.
-     - logic_reset row and the logic fault.
-     - Open. The reset test is not built yet.
+     - logic_reset row, and the logic fault settling_reset_dropped,
+       which drops the clearing of the settling count from the reset
+       branch.
+     - Met, unknown_outputs = 0 over six cases (`tclsh rtl/logic.tcl
+       logic_reset`). With the fault applied to a copy it reads 6.

@@ -18,9 +18,9 @@ Logic bench
 
 rtl/sar_cal_bench.sv connects sar_cal to cismix_model with the parameters of
 model/parameters/slow.svh, because the slow corner has the longest output
-pole and the largest LSB. These parameters are provisional budget values (LSB
-4.3 mV, half-LSB step -2.15 mV, output pole 26 ns) until the model bench fits
-them. The model steps every 500 ps, 1/52 of the pole. RF and LO are zero.
+pole and the largest LSB. These parameters were fitted by the model bench at
+the slow corner (`make model-parameters`): LSB 4.07 mV, half-LSB step
+-2.04 mV, output pole 26.0 ns. The model steps every 500 ps, 1/52 of the pole. RF and LO are zero.
 CLK is 10 MHz and its edges fall half a model step after the model's
 updates. RST_N changes only 20 ns or 80 ns after a rising CLK edge, never on
 a clock edge.
@@ -33,7 +33,7 @@ must not move. The next search starts with a reset after DONE.
 The final code is judged against the model's transfer. With v(code) the IF
 offset at that code with HALF off and the threshold the model's comparator
 offset plus the case's, the residual v(code) - threshold must lie within
-LSB/2 + 0.2 mV, which is 2.35 mV. Where v(0) - threshold exceeds that bound
+LSB/2 + 0.2 mV, which is 2.23 mV. Where v(0) - threshold exceeds that bound
 the code must be 0, and where v(63) - threshold lies below its negative the
 code must be 63.
 
@@ -43,10 +43,10 @@ code must be 63.
    * - Case
      - Searches
      - Checks
-   * - Untrimmed offset from -161.2 mV to +161.2 mV (34 LSB + 15 mV) in
+   * - Untrimmed offset from -153.3 mV to +153.3 mV (34 LSB + 15 mV) in
        0.5 mV steps, comparator offset 0, +9 mV and -9 mV, CLK 60 % and 40 %
        high. Release alternates between CLK high and CLK low.
-     - 3870
+     - 3684
      - code or rail code, every search check below
    * - Settled input 0.25 mV below and above the threshold at the trial of
        each code from 1 to 63, comparator offset 0, CLK 60 % and 40 % high
@@ -92,11 +92,54 @@ The bench prints the figures below, with a line for every failed check.
    * - failures
      - failed checks, held to 0 by the row logic_bench
 
+Settling of each trial
+~~~~~~~~~~~~~~~~~~~~~~
+
+A trial's code step is made on a falling edge and decided on the next rising
+edge, so without an extra cycle the output has only the low phase to settle,
+which is 40 ns at 60 % and 60 ns at 40 %. With the 26 ns pole a 2-unit step
+of 8.1 mV still lacks 1.7 mV after 40 ns and a 1-unit step 0.87 mV, and a
+settled input that close to the threshold is decided wrongly and leaves the
+search one code away. With one extra cycle (140 ns) the 16-unit step of bit 4
+still lacks 0.3 mV, more than the 0.2 mV allowance. The transistors show the
+same time constant. ``signoff sim signoff/cismix.toml dac_step --corner slow``
+(schematic) leaves 9.85 mV of a 53.0 mV step after 40 ns and 0.14 mV after
+140 ns, a time constant of about 23.7 ns.
+
+The search therefore gives every trial after the first one extra cycle and
+the trial of bit 4 two, which makes 15 cycles from release to DONE against
+the 16 of the specification. Three versions of the search were run on this
+bench, the first two as scratch copies of rtl/sar_cal.sv. The first
+column of failures used the provisional parameters of the first bench (LSB
+4.3 mV, half-LSB step -2.15 mV, pole 26 ns), the second a copy with the pole
+23.7 ns and LSB 3.32 mV of the dac_step run above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - Cycles
+     - failures (provisional slow parameters)
+     - failures (pole 23.7 ns, LSB 3.32 mV)
+   * - extra cycle for bits 4, 3 and 2
+     - 12
+     - 525
+     - 322
+   * - extra cycle for bits 4 to 0
+     - 14
+     - 2, the bit 4 boundary cases
+     - 0
+   * - as above, with a second extra cycle for bit 4 (committed)
+     - 15
+     - 0
+     - 0
+
 Results
 ~~~~~~~
 
-``signoff sim signoff/cismix.toml logic --corner typical`` (model, slow
-parameters, no corner applied) on the committed sar_cal gave the following:
+``tclsh rtl/logic.tcl logic`` (the command of the bench logic; model, fitted
+slow parameters, no corner applied) on the committed sar_cal gave the
+following:
 
 .. list-table::
    :header-rows: 1
@@ -106,68 +149,15 @@ parameters, no corner applied) on the committed sar_cal gave the following:
      - longest_search_cycles
      - worst_residual_mv
      - failures
-   * - 4160
-     - 70940
-     - 12.40
-     - 3.900
-     - 525
-
-The row logic_bench is therefore missed and stays in signoff/pending. Every
-failure is a final code one LSB from the best one, and every other check
-passed. 523 failures come from the trials of bits 1 and 0 (370 at 60 % and
-153 at 40 %), and two from the trial of bit 4 in the 0.25 mV boundary cases
-of codes 16 and 48 at 60 %. The worst residual is 3.90 mV against a bound of
-2.35 mV.
-
-Settling of bits 1 and 0
-~~~~~~~~~~~~~~~~~~~~~~~~
-
-Bits 1 and 0 are decided on the rising edge that follows their code step, so
-the output has only the low phase to settle, which is 40 ns at 60 % and 60 ns
-at 40 %. With a 26 ns pole a 2-unit step of 8.6 mV still lacks 1.85 mV after
-40 ns, and a 1-unit step lacks 0.92 mV. A settled input that close to the
-threshold is decided wrongly and leaves the search one code away. The
-transistors show the same time constant. ``signoff sim signoff/cismix.toml
-dac_step --corner slow`` (schematic) leaves 9.85 mV of a 53.0 mV step after
-40 ns and 0.14 mV after 140 ns, which is a time constant of about 23.7 ns
-with an LSB of 3.32 mV. The trial of bit 4 gets its extra cycle, but at
-26 ns its 16-unit step still lacks 0.31 mV after 140 ns, more than the
-0.2 mV allowance.
-
-Three versions of the search were run on this bench. Each was a scratch copy
-of rtl/sar_cal.sv, and only the first is committed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Search
-     - Cycles
-     - failures (slow.svh)
-     - failures (pole 23.7 ns, LSB 3.32 mV)
-   * - committed, extra cycle for bits 4, 3 and 2
-     - 12
-     - 525
-     - 322
-   * - extra cycle for bits 4 to 0 (``settling <= |trial[5:1]``)
-     - 14
-     - 2, the bit 4 boundary cases
-     - 0
-   * - as above, with a second extra cycle for bit 4
-     - 15
-     - 0
+   * - 3974
+     - 67763
+     - 15.40
+     - 2.173
      - 0
 
-The last column used a scratch copy of slow.svh with TAU 23.7 ns, LSB
-3.32 mV and HALF_STEP -1.66 mV, the figures of the dac_step run above, and
-searched 3362 cases because the sweep follows the LSB. The longest search
-was 14.40 cycles for the second version and 15.40 for the third, within the
-16 of the specification.
-
-Neither longer search is committed. The cal bench releases RST_N at 255 ns
-and reads the offset after trim from 1.60 µs to 1.70 µs, and its transient
-ends at 1.7 µs. A 14-cycle search ends at about 1.66 µs and a 15-cycle one
-at about 1.76 µs, so the cal bench's window and stop time must move with the
-search, and the cal rows must be run again at every corner.
+The longest search is counted from the release of RST_N, which falls
+between clock edges, so it reads 0.4 cycles more than the rising edges that
+the cal bench counts.
 
 Reset test
 ----------
@@ -216,23 +206,22 @@ dropped reset assignment.
 ``signoff sim signoff/cismix.toml logic_reset --corner typical`` gave
 unknown_outputs = 0 and finished = 6, so the row logic_reset is met.
 
-Planted fault
--------------
+Planted faults
+--------------
 
 settling_reset_dropped (tests/faults/settling_reset_dropped.patch) removes
-``settling <= 1'b0`` from the reset branch of sar_cal. The row logic_reset
-catches it. On a scratch copy with the patch applied, ``signoff sim
-signoff/cismix.toml logic_reset --corner typical`` gave unknown_outputs = 6,
-since settling is unknown in all six cases from 37 ns, against 0 on the
-clean copy.
+the clearing of the settling count from the reset branch of sar_cal. The row
+logic_reset catches it. On a scratch copy with the patch applied, ``tclsh
+rtl/logic.tcl logic_reset`` gave unknown_outputs = 6, since the count is
+unknown in all six cases from 37 ns, against 0 on the clean copy. The logic
+bench does not see this slip, because Icarus takes the else branch of an if
+on an unknown condition, so the first search runs as usual.
 
-The logic bench does not see this slip. Icarus takes the else branch of an
-if on an unknown condition, so the first search runs as usual. A reset that
-cuts a settling cycle leaves the flag set and costs the next search one
-cycle, which the patched bench showed as a longest search of 13.40 cycles
-with the code still right and the same 525 failures as the clean RTL.
+settling_one_short (tests/faults/settling_one_short.patch) sets the settling
+count one short, so bit 4 gets one extra cycle and bits 3 to 0 none. The
+model's IF pole exposes it. On a scratch copy ``tclsh rtl/logic.tcl logic``
+gave failures = 973, a longest search of 10.40 cycles and a worst residual of
+8.95 mV, and the row logic_bench catches it.
 
-signoff's faults check was started with ``signoff run signoff/cismix.toml
---only faults -j 2`` and stopped before it ended, because it begins with the
-whole spec check on a clean copy of the project, calibration runs included.
-It has not judged this fault.
+Both faults are entries of signoff/cismix.toml and are judged by the faults
+check of ``signoff run``.

@@ -45,7 +45,7 @@ Flow settings
        (27 µm pitch) in the core
    * - PLACE_DENSITY
      - 0.5
-     - the cells fill 45 % of the core
+     - the cells fill about half of the core
    * - NUM_CORES
      - 1
      - one thread, for a reproducible run within a CI share
@@ -150,8 +150,8 @@ parasitics extracted by OpenRCX in the flow's final report.
      - Fast
      - Limit
    * - setup slack (ns)
-     - 7.279
-     - 9.223
+     - 7.260
+     - 9.212
      - ≥ 0
    * - hold slack (ns)
      - 0.708
@@ -166,13 +166,13 @@ The worst setup path runs from code[5] to TRIM[5] against the 10 ns output
 budget, and the worst hold path from release_sync[0] to release_sync[1]. The
 RST_N bound is met with 9.3 ns of slack.
 
-The finished design has 149 standard cells of 1072 µm² (21 flip-flops,
-30 taps, 12 buffers of timing repair and 7 clock tree cells), 45 % of the
-core. The flow took 65 s of CPU time and 80 s of wall time on one thread of
-this machine, of which global and detailed routing are about 40 s. Repeated
-runs gave the same slack and cell count.
+The finished design has 155 standard cells of 1145 µm², with the 15-cycle
+search and its two-bit settling count. The flow took 52 s of CPU time and
+66 s of wall time on one thread of this machine. Repeated runs of the first
+version of the search (149 cells of 1072 µm², 21 flip-flops) gave the same
+slack and cell count each time.
 
-The same routed database and parasitics were also timed by hand in one
+The routed database and parasitics of the first version were also timed in one
 OpenROAD session with ss_100C_1v60 and ff_100C_1v95. They gave a setup slack
 of 7.62 ns and a hold slack of 0.223 ns, so the -40 °C tables are the worse
 ones at both ends.

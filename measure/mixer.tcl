@@ -84,7 +84,7 @@ proc mixer::calibration {data} {
 
     return [dict create \
         offset_before_mv [expr {1000.0 * [signal::mean $time $offset 150e-9 250e-9]}] \
-        offset_after_mv [expr {1000.0 * abs([signal::mean $time $offset 1.60e-6 1.70e-6])}] \
+        offset_after_mv [expr {1000.0 * abs([signal::mean $time $offset 1.90e-6 2.00e-6])}] \
         cycles $cycles \
         code $code \
         done_ns [expr {1e9 * $done}]]

@@ -20,7 +20,7 @@ module sar_cal (
     logic       released;
     logic [5:0] code;
     logic [5:0] trial;
-    logic       settling;
+    logic [1:0] settling;
     logic       half_q;
     logic       enable_q;
     logic       done_q;
@@ -44,7 +44,7 @@ module sar_cal (
             state    <= IDLE;
             code     <= 6'b100000;
             trial    <= 6'b100000;
-            settling <= 1'b0;
+            settling <= 2'd0;
             half_q   <= 1'b0;
             enable_q <= 1'b0;
             done_q   <= 1'b0;
@@ -63,14 +63,16 @@ module sar_cal (
                 end
 
                 SEARCH: begin
-                    // trials of bits 4, 3 and 2 get an extra cycle to settle
-                    // and the decision of that cycle is dropped
-                    if (settling) begin
-                        settling <= 1'b0;
+                    // Every trial after the first waits one extra cycle, and
+                    // the 16-unit trial of bit 4 two, because the 40 ns low
+                    // phase is under two time constants of the IF pole. The
+                    // decisions of those cycles are dropped.
+                    if (settling != 2'd0) begin
+                        settling <= settling - 2'd1;
                     end else begin
                         code     <= (DEC ? code & ~trial : code) | (trial >> 1);
                         trial    <= trial >> 1;
-                        settling <= |trial[5:3];
+                        settling <= trial[5] ? 2'd2 : 2'd1;
                         if (trial[0]) begin
                             state    <= LOCKED;
                             half_q   <= 1'b0;

@@ -50,15 +50,15 @@ test least-1 {least in both orders} -body {
 } -result {{a 1.0} {b 1.0} {a -3.0}}
 
 # calibration
-cases::calibration [file join $work search.raw] 0.060 -0.003 1.46e-6 37
-cases::calibration [file join $work search_negative.raw] -0.045 0.002 1.46e-6 12
-cases::calibration [file join $work search_unfinished.raw] 0.060 0.060 2e-6 32
+cases::calibration [file join $work search.raw] 0.060 -0.003 1.76e-6 37
+cases::calibration [file join $work search_negative.raw] -0.045 0.002 1.76e-6 12
+cases::calibration [file join $work search_unfinished.raw] 0.060 0.060 2.1e-6 32
 
 test calibration-1 {offsets, cycles and code of a finished search} -body {
     set figures [mixer::calibration [raw::read [file join $work search.raw]]]
     list [near [dict get $figures offset_before_mv] 60.0 0.01] [near [dict get $figures offset_after_mv] 3.0 0.01] \
         [dict get $figures cycles] [dict get $figures code]
-} -result {1 1 12 37}
+} -result {1 1 15 37}
 
 test calibration-2 {the offset before trim keeps its sign, after trim it is a magnitude} -body {
     set figures [mixer::calibration [raw::read [file join $work search_negative.raw]]]

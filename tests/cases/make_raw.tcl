@@ -65,7 +65,7 @@ proc cases::calibration_sample {before after done_time code t} {
     set clk [expr {($t >= 100e-9 && $phase < 60e-9) ? $supply : 0.0}]
     set reset [expr {$t >= 255e-9 ? $supply : 0.0}]
     set done [expr {$t >= $done_time ? $supply : 0.0}]
-    set offset [expr {$t < 1.5e-6 ? $before : $after}]
+    set offset [expr {$t < 1.8e-6 ? $before : $after}]
     set values [list [expr {0.9 + $offset / 2}] [expr {0.9 - $offset / 2}] $supply $clk $reset $done]
     foreach bit {5 4 3 2 1 0} {
         lappend values [expr {(($code >> $bit) & 1) ? $supply : 0.0}]
@@ -79,7 +79,7 @@ proc cases::calibration_sample {before after done_time code t} {
 
 proc cases::calibration {path before after done_time code} {
     write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-        v(xdut.dec) v(xdut.cmp_en)} 1e-9 1.7e-6 [list cases::calibration_sample $before $after $done_time $code]
+        v(xdut.dec) v(xdut.cmp_en)} 1e-9 2.0e-6 [list cases::calibration_sample $before $after $done_time $code]
 }
 
 # one comparator evaluation per entry {input_mv decision ?enabled?}, on the
