@@ -30,6 +30,7 @@ include runs/crossings.mk
 include runs/comparator.mk
 include runs/model.mk
 include flow/flow.mk
+include doc/plots/plots.mk
 
 cosim: build/cosim/sar_cal_cosim.so
 

@@ -1,0 +1,645 @@
+cismix datasheet
+================
+
+cismix is a double-balanced Gilbert downconversion mixer for the 2.45 GHz
+band on SKY130, for the Bluetooth-band receiver of a sensor-node chip. It
+converts a 2.452 GHz RF signal with a 2.450 GHz LO to a differential 2 MHz
+IF, which it drives DC coupled into the next stage's filter and ADC. A
+tail-less common-source pair turns the RF voltage into current, an NMOS quad
+commutates that current at the LO rate, and a folded-cascode stage passes the
+IF current through PMOS cascodes into res_high_po loads. PMOS current sources
+supply the pair's bias at the fold nodes, so the loads carry only a small fold
+current and the conversion gain of about (2/π)·gm·RL is not bound by the
+IB·RL drop at 1.8 V. A five-transistor OTA holds the output common mode at
+0.5·VDD.
+
+After reset, with the LO running and the RF input silent, a StrongARM
+comparator reads the IF outputs and a successive-approximation search sets a
+6-bit current-steering trim DAC at the fold nodes until the IF offset is
+nulled. The search latches its code, raises DONE and stops the comparator
+clock. The calibration has no registers and no serial interface. It is
+controlled by RST_N and CLK alone, and reports through DONE and TRIM[5:0].
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+                             VDD
+                +-------------+-------------------------+
+                | mixer_core                            |
+                |  fold_out  M7, M8 sources, M9, M10    |
+                |            cascodes, RL, CM sense     |------+----> IFP, IFN
+                |     FP ^                    ^ FN      |      |
+   LOP, LON --->|  lo_quad   M3 to M6                   |      |
+                |        ^                    ^         |      |
+   RFP, RFN --->|  rf_gm     M1, M2, 100 ohm            |      |
+                +---------------------------------------+      |
+                    ^ FP, FN     ^ VCMFB  |CMS    ^            |
+                    |            |        v       |            |
+                trim_dac       cmfb_ota <-+     bias <--- IREF |
+                    ^ TRIM, HALF                               |
+                    |                                          |
+   CLK, RST_N --> sar_cal <----------- DEC ---- strongarm <----+
+                    |                              ^
+                    +----> TRIM[5:0], DONE         +---- CLK, RST_N
+
+mixer_core holds rf_gm, lo_quad and fold_out and is the drawn part of the IP.
+bias, cmfb_ota, trim_dac and strongarm are schematic cells, and sar_cal is
+SystemVerilog, placed and routed on sky130_fd_sc_hd.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 V to 1.98 V
+   * - RFP, RFN
+     - input
+     - RF, 100 Ω differential termination, AC coupled
+   * - LOP, LON
+     - input
+     - LO, AC coupled, high impedance
+   * - IFP, IFN
+     - output
+     - IF, DC coupled, common mode 0.5·VDD
+   * - IREF
+     - input
+     - 10 µA reference current sunk by the IP, from the chip bias generator
+   * - CLK
+     - input
+     - 10 MHz calibration clock, 1.8 V CMOS, 40 % to 60 % duty
+   * - RST_N
+     - input
+     - active-low reset, asserted asynchronously
+   * - DONE
+     - output
+     - high once the trim code is latched
+   * - TRIM[5:0]
+     - output
+     - latched trim code
+
+The subcircuit is `cismix` in spice/cismix.spice, with the pins in the order
+`RFP RFN LOP LON IFP IFN IREF CLK RST_N DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
+TRIM0 VDD VSS`.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - supply VDD
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - temperature
+     - -40
+     - 27
+     - 85
+     - °C
+   * - IREF, sunk
+     -
+     - 10
+     -
+     - µA
+   * - RF frequency, from a 100 Ω differential source
+     -
+     - 2.452
+     -
+     - GHz
+   * - LO frequency
+     -
+     - 2.450
+     -
+     - GHz
+   * - LO power, from a 50 Ω differential source
+     -
+     - 0
+     -
+     - dBm
+   * - IF frequency
+     -
+     - 2
+     -
+     - MHz
+   * - CLK frequency
+     -
+     - 10
+     -
+     - MHz
+   * - CLK high time, of the period
+     - 40
+     -
+     - 60
+     - %
+
+The IF outputs are loaded by 2 pF from each output to VSS, and by 2 pF and
+50 kΩ between IFP and IFN, in every testbench and in every figure below. The
+benches drive RF and LO at the single frequencies of this table, and CLK
+through 50 Ω with 1 ns edges. Other RF and LO frequencies, LO powers and IF
+loads were not simulated.
+
+Electrical characteristics
+--------------------------
+
+Typ is the typical corner (tt, 1.80 V, 27 °C, nominal resistors and
+capacitors). Min and Max are the least and greatest figure of a row over the
+typical, slow (ss, 1.62 V, -40 °C, resistors and capacitors high) and fast
+(ff, 1.98 V, 85 °C, low) corners, each at its own temperature and, where the
+row's bench runs them, at -40 °C and 85 °C as well. A row that names samples
+takes that statistic over 10 fixed-seed mismatch samples at each corner first.
+An empty cell is not recorded by the run.
+
+The view says what was simulated. Extracted means mixer_core from its
+extracted layout (capacitance only) with bias, cmfb_ota, trim_dac and
+strongarm from their schematics. Schematic means every analog cell from its
+schematic. Model means the real-number SystemVerilog model in Icarus, with
+parameters fitted from block benches of the schematic at the same corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Corners
+   * - CI
+     - `signoff run signoff/cismix.toml` and `signoff run
+       signoff/mixer_core.toml` in the CI run of a fresh clone, with the
+       figures given in README.md
+     - every corner; gain, S11, CMFB and start-up rows also at -40 °C and
+       85 °C; calibration rows 10 samples at each corner
+   * - short benches
+     - `signoff sim signoff/cismix.toml s11 cmfb startup dac_step` and
+       `signoff sim signoff/cismix.toml s11 cmfb startup --corner typical
+       --at temp=27`
+     - every corner at -40 °C and 85 °C, dac_step at each corner's own
+       temperature, and typical at 27 °C
+   * - model
+     - `signoff sim signoff/cismix.toml model --corner CORNER` for each
+       corner
+     - each corner at its own temperature
+   * - gain curve
+     - `signoff sim runs/gain_curve.toml gain_curve --corner typical`
+       (`make plots`)
+     - typical
+   * - comparator
+     - `make comparator-offset`, and `signoff sim runs/comparator.toml
+       comparator_offset --corner fast` for the fast samples
+     - every corner, 10 samples
+   * - flow
+     - `signoff sim signoff/cismix.toml logic_flow --corner typical`
+     - slow and fast Liberty corners of the flow
+
+The short benches give the same worst figure at each corner as the CI run, to
+the digits that README.md prints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 8 8 8 7 14 11 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Limit
+     - View
+     - Run
+   * - conversion gain, RF at -30 dBm
+     - 18.2
+     - 19.7
+     - 21.0
+     - dB
+     - ≥ 16 at typical, ≥ 12
+     - extracted
+     - CI
+   * - conversion gain, RF at -30 dBm
+     - 17.94
+     - 19.79
+     - 21.21
+     - dB
+     -
+     - model
+     - model
+   * - model gain against the transistors, magnitude
+     - 0.184
+     - 0.184
+     - 0.200
+     - dB
+     - ≤ 1
+     - model, schematic
+     - model
+   * - input 1 dB compression point
+     - -11.23
+     - -8.77
+     - -6.54
+     - dBm
+     - ≥ -15, stretch
+     - model
+     - model
+   * - input 1 dB compression point, from five RF powers
+     -
+     - -9.6
+     -
+     - dBm
+     -
+     - schematic
+     - gain curve
+   * - IF output pole
+     -
+     - 6.7
+     -
+     - MHz
+     -
+     - model
+     - gain curve
+   * - supply power
+     -
+     - 3.04
+     -
+     - mW
+     - ≤ 10 at typical
+     - extracted
+     - CI
+   * - supply power, each corner at 85 °C
+     - 2.63
+     - 3.10
+     - 3.65
+     - mW
+     -
+     - extracted
+     - CI
+   * - S11 at 2.45 GHz against 100 Ω
+     - -32.8
+     - -32.6
+     - -22.3
+     - dB
+     - ≤ -10
+     - extracted
+     - short benches
+   * - output common mode against 0.5·VDD, 2 µs after a supply ramp
+     - 2.4
+     - 4.8
+     - 6.7
+     - mV
+     - ≤ 20
+     - extracted
+     - short benches
+   * - common-mode loop phase margin
+     - 58.4
+     - 64.0
+     - 78.6
+     - °
+     - ≥ 45
+     - extracted
+     - short benches
+   * - common-mode loop unity-gain frequency
+     - 1.14
+     - 2.61
+     - 3.75
+     - MHz
+     -
+     - extracted
+     - short benches
+   * - offset after trim, worst of 10 samples
+     - 1.8
+     - 2.4
+     - 3.5
+     - mV
+     - ≤ 15
+     - extracted
+     - CI
+   * - offset before trim, sigma of 10 samples
+     - 17.2
+     - 19.9
+     - 22.2
+     - mV
+     - ≤ 40, stretch
+     - extracted
+     - CI
+   * - calibration cycles, worst of 10 samples
+     - 12
+     - 12
+     - 12
+     - cycles
+     - ≤ 16
+     - extracted
+     - CI
+   * - final trim code over 10 samples
+     - 25
+     -
+     - 47
+     -
+     -
+     - extracted
+     - CI
+   * - largest settled input decided wrongly, worst of 10 samples
+     - 0.63
+     - 0.73
+     - 1.39
+     - mV
+     -
+     - extracted
+     - CI
+   * - trim step of one LSB at the IF outputs
+     - 2.74
+     - 3.10
+     - 3.32
+     - mV
+     -
+     - extracted
+     - short benches
+   * - half-LSB step over the LSB step
+     - 0.4996
+     - 0.5000
+     - 0.5000
+     -
+     - 0.4 to 0.6
+     - extracted
+     - short benches
+   * - residual of a 16-unit trim step after 140 ns
+     - 0.03
+     - 0.07
+     - 0.14
+     - mV
+     - ≤ 1.8
+     - extracted
+     - short benches
+   * - comparator input offset, sigma of 10 samples
+     - 0.95
+     - 0.98
+     - 1.92
+     - mV
+     - ≤ 2
+     - schematic
+     - comparator
+   * - least Vsd - Vsat of a trim DAC unit
+     - 0.22
+     - 0.26
+     -
+     - V
+     - ≥ 0.05
+     - extracted
+     - CI
+   * - OTA tail Vds - Vdsat
+     - 0.134
+     - 0.234
+     - 0.332
+     - V
+     - ≥ 0.05
+     - extracted
+     - short benches
+   * - OTA output from the nearer rail
+     - 0.58
+     - 0.70
+     - 0.86
+     - V
+     - ≥ 0.2
+     - extracted
+     - short benches
+   * - setup slack of sar_cal, 5 % derate
+     - 7.279
+     -
+     - 9.223
+     - ns
+     - ≥ 0
+     - routed
+     - flow
+   * - hold slack of sar_cal, 5 % derate
+     - 0.210
+     -
+     - 0.708
+     - ns
+     - ≥ 0
+     - routed
+     - flow
+   * - routing violations of sar_cal
+     -
+     - 0
+     -
+     -
+     - 0
+     - routed
+     - flow
+   * - failures of the logic bench
+     -
+     -
+     -
+     -
+     - 0
+     - model
+     - pending
+   * - outputs unknown after reset
+     -
+     -
+     -
+     -
+     - 0
+     - RTL
+     - pending
+
+The gain at typical is 19.7 dB at 27 °C, 20.5 dB at -40 °C and 19.2 dB at
+85 °C. The least gain is at the fast corner and 85 °C and the greatest at the
+slow corner and -40 °C. The limit of 16 dB holds at the typical corner and
+27 °C, and that of 12 dB at every corner and both temperature ends.
+
+The model gain, its difference from the transistors and the model's
+compression point come from the model bench, whose own transistor gain case
+runs on the schematic core with estimated wire loads. That transistor gain is
+19.61 dB at typical, 21.01 dB at slow and 18.13 dB at fast. The transistor
+compression point is interpolated linearly between the points at -10 dBm and
+-5 dBm of the gain curve, so it is coarse. The IF output pole is the model's
+fitted time constant of 23.8 ns from fold_out with the full IF load.
+
+The trim step is the IF output step of bit 0 in the dac_step bench, with RF
+and LO at rest, so the trim range of 63 steps is about ±98 mV at typical,
+±105 mV at slow and ±86 mV at fast. The slack of sar_cal comes from the
+routed layout with parasitics extracted by OpenRCX, at the ss -40 °C 1.60 V
+and ff -40 °C 1.95 V Liberty corners. The logic bench and the reset test
+have no figures yet. Their rows (logic_bench and logic_reset) stand in
+signoff/pending.
+
+Calibration
+-----------
+
+RST_N must stay low until the supply, IREF and the LO are up and the IF
+outputs have settled, and the RF input must be silent from the release of
+RST_N until DONE rises. The cal bench applies the supply at its full value at
+time zero and releases RST_N at 255 ns, and the start-up bench finds the
+output common mode settled 2 µs after a 1 µs supply ramp. While RST_N is low
+the trim code is 100000, DONE is low, the comparator clock is off and its SR
+latch is cleared. The release of RST_N is asynchronous to CLK and passes a
+two-stage synchroniser. The benches release it 5 ns before a falling CLK edge,
+and a release on a CLK edge has not been simulated. The search then runs from
+CLK alone and takes 12 CLK cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - CLK edges after RST_N rises
+     - Time in the plotted run (ns)
+   * - RST_N released
+     -
+     - 255
+   * - reset synchroniser
+     - rising edges 1 and 2
+     - 300, 400
+   * - half-LSB source on
+     - falling edge after rising edge 2
+     - 460
+   * - comparator clock enabled
+     - falling edge after rising edge 3
+     - 560
+   * - code 100000 compared, bit 5 decided, bit 4 set
+     - rising edge 4, falling edge after it
+     - 600, 660
+   * - bit 4 settles, then is compared and decided
+     - rising edges 5 (decision dropped) and 6
+     - 860
+   * - bit 3 settles, then is compared and decided
+     - rising edges 7 (dropped) and 8
+     - 1060
+   * - bit 2 settles, then is compared and decided
+     - rising edges 9 (dropped) and 10
+     - 1260
+   * - bit 1 compared and decided
+     - rising edge 11
+     - 1360
+   * - bit 0 decided, code latched, DONE high, half-LSB source and comparator
+       clock off
+     - falling edge after rising edge 12
+     - 1461
+
+The comparator evaluates on each gated rising edge of CLK, and the search
+takes its decision on the following falling edge and sets the next trial bit.
+The trials of bits 4, 3 and 2 get one more cycle to settle, because a large
+trim step takes longer than one 40 ns low phase at 60 % duty. During the
+search the half-LSB source is steered to FN, so the residual after it is
+switched off lies within ±½ LSB. DONE rises 11.4 to 12.6 CLK periods after
+the release, depending on the phase of the release and the duty cycle.
+
+Interface
+---------
+
+The calibration has no registers. The logic is sar_cal, which is placed and
+routed on sky130_fd_sc_hd and timed with 10 fF on each output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Function
+   * - RST_N
+     - Held low, it keeps the code at 100000, DONE low and the comparator
+       stopped. Its rising edge starts a search.
+   * - CLK
+     - Runs the search, and is needed only from the release of RST_N until
+       DONE.
+   * - DONE
+     - Rises on the falling CLK edge that latches the code, and stays high
+       until RST_N is asserted.
+   * - TRIM[5:0]
+     - The trial code during the search, and the latched code after DONE.
+
+A new search starts from 100000 each time RST_N is asserted and released, and
+the IF offset is untrimmed while RST_N is low. After DONE the code holds on
+further CLK edges, as the edges after DONE in the cal bench show. The RTL
+holds the code without CLK as well, but a transistor-level run with CLK
+stopped after DONE has not been made. In simulation the search runs in
+ngspice through d_cosim with Verilator, CLK and RST_N are read at VDD/2, and
+DONE and TRIM are driven to VSS and VDD with 200 ps edges.
+
+.. figure:: calibration.png
+
+   Differential IF offset, averaged over every five LO periods, and the trim
+   code against time for mismatch sample 2 of the cal bench at the typical
+   corner, extracted core (`signoff sim signoff/cismix.toml cal --corner
+   typical --samples 2`, plotted by doc/plots/calibration.tcl). The offset is
+   -13.5 mV before trim and 1.65 mV after it, at code 36 after 12 cycles.
+   The start-up transient of the first 50 ns lies below the plotted range.
+
+Sample 1 of the same run ends at code 31 with 5.80 mV before trim and 2.40 mV
+after it. `signoff sim` takes two samples or more, and the second shows the
+larger search.
+
+Typical curves
+--------------
+
+.. figure:: gain_curve.png
+
+   Conversion gain against the RF power available from the 100 Ω source at
+   the typical corner (`signoff sim runs/gain_curve.toml gain_curve --corner
+   typical`, plotted by doc/plots/gain_curve.tcl). The line is the model in
+   Icarus every 0.5 dB, fitted at the typical corner. The points are the
+   model bench's transistor gain case on the schematic core at -30, -20,
+   -15, -10 and -5 dBm.
+
+The transistors give 19.61 dB at -30 dBm, 19.58 dB at -20 dBm, 19.48 dB at
+-15 dBm, 18.84 dB at -10 dBm and 15.74 dB at -5 dBm. The model's gain stays
+nearly flat until its clip at the fold current and the cascode headroom, so it
+compresses later and more sharply than the transistors, and it is 0.7 dB
+high at -10 dBm.
+
+.. figure:: if_spectrum.png
+
+   Spectrum of IFP - IFN in the gain case at the typical corner, extracted
+   core, RF at -30 dBm, over the 500 ns window of benches/gain.sp in 2 MHz
+   bins (`signoff sim signoff/cismix.toml gain --corner typical --at
+   temp=27`, plotted by doc/plots/if_spectrum.tcl). The upper plot is the IF
+   band from DC and the lower one reaches 20 GHz on a log scale.
+
+The window holds a whole number of periods of the IF, the RF and the LO, so
+every tone falls on a bin and no taper is applied. The waveform is resampled
+linearly onto 65536 points. The IF tone is -20.3 dBV rms. Its third harmonic
+is -110.5 dBV, 90 dB below it, and the DC bin reads -61.6 dBV (0.83 mV), the
+systematic offset at code 100000 with the logic held in reset and no
+mismatch. At the LO rate the outputs carry -93.8 dBV of LO and -122.9 dBV of
+RF, and at twice the LO rate -93.7 dBV at LO + RF and -114.1 dBV at 2·LO.
+Levels below -200 dBV are not drawn.
+
+Layout
+------
+
+.. figure:: mixer_core.png
+
+   The drawn core, plotted from build/layout/mixer_core.gds by layout/plot.py
+   (`make plot`).
+
+mixer_core is 114 µm by 121 µm. The RF pins, DC blocks and termination sit at
+the bottom edge, the quad above them between its LO couplers, then the sense
+and load resistors, and the PMOS rows at the top under the VDD rail. VSS runs
+along the bottom and both side edges, and every port is labelled on metal in
+the top cell. In the CI run of `signoff run signoff/mixer_core.toml` the core
+had no error in KLayout's DRC deck or in Magic's full rules, and its
+extraction matched the schematic in netgen.
+
+Not characterised
+-----------------
+
+Noise figure, IIP2, IIP3 and LO-to-RF leakage were not simulated. The gain
+has been simulated at the one RF, LO and IF frequency of the operating
+conditions only. The gain curve against RF power was run at the typical
+corner alone. sar_cal has no GDS, DRC,
+LVS or gate-level simulation of the flow's netlist.
+
+Plots
+-----
+
+`make plots` runs the cal bench, the gain bench and the gain curve at the
+typical corner, two at a time, and writes calibration.png, if_spectrum.png
+and gain_curve.png into doc/ from the run folders under build/signoff/. The
+plots need gnuplot with its pngcairo terminal (Debian's gnuplot-nox).

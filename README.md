@@ -54,6 +54,9 @@ samples at each corner.
 | OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.13 | 0.32 | cmfb |
 | OTA output from the nearer rail (V) | ≥ 0.2 | 0.64 | 0.58 | 0.73 | startup |
 
+[doc/datasheet.rst](doc/datasheet.rst) gives these figures as minimum, typical
+and maximum, with the plots of the gain, the IF spectrum and the calibration.
+
 The limits of the last five rows are the project's own, set in
 signoff/cismix.toml with their reasons. The calibration search takes DONE
 high at 1.46 µs in every sample, 12 CLK cycles after RST_N is released at
@@ -160,9 +163,11 @@ The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Verilator,
 Magic 8.3, netgen and KLayout (which the sign-off runs for LVS and DRC),
 tclsh 8.6 with tcllib, GNU make and the SKY130 kit under `PDK_ROOT`. The
 layout plot needs Python with the klayout module (`PYTHON_EXE`). The
-sign-off is made by the `signoff` command installed on the machine. Its last
-line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that every failing item is listed in signoff/pending.
+datasheet plots (`make plots`) need gnuplot with its pngcairo terminal
+(Debian's gnuplot-nox), which `.ci/run` installs. The sign-off is made by
+the `signoff` command installed on the machine. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failing item is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
