@@ -202,6 +202,11 @@ parameters fitted from block benches of the schematic at the same corner.
    * - flow
      - `signoff sim signoff/cismix.toml logic_flow --corner typical`
      - slow and fast Liberty corners of the flow
+   * - logic
+     - `signoff sim signoff/cismix.toml logic --corner typical` and the
+       same for logic_reset
+     - none, the logic bench runs the model with the slow corner's
+       parameters
 
 The short benches give the same worst figure at each corner as the CI run, to
 the digits that README.md prints.
@@ -331,9 +336,9 @@ the digits that README.md prints.
      - extracted
      - CI
    * - calibration cycles, worst of 10 samples
-     - 12
-     - 12
-     - 12
+     - 15
+     - 15
+     - 15
      - cycles
      - ≤ 16
      - extracted
@@ -411,9 +416,9 @@ the digits that README.md prints.
      - extracted
      - short benches
    * - setup slack of sar_cal, 5 % derate
-     - 7.279
+     - 7.260
      -
-     - 9.223
+     - 9.212
      - ns
      - ≥ 0
      - routed
@@ -436,20 +441,20 @@ the digits that README.md prints.
      - flow
    * - failures of the logic bench
      -
-     -
+     - 0
      -
      -
      - 0
      - model
-     - pending
+     - logic
    * - outputs unknown after reset
      -
-     -
+     - 0
      -
      -
      - 0
      - RTL
-     - pending
+     - logic
 
 The gain at typical is 19.7 dB at 27 °C, 20.5 dB at -40 °C and 19.2 dB at
 85 °C. The least gain is at the fast corner and 85 °C and the greatest at the
@@ -465,12 +470,15 @@ compression point is interpolated linearly between the points at -10 dBm and
 fitted time constant of 23.8 ns from fold_out with the full IF load.
 
 The trim step is the IF output step of bit 0 in the dac_step bench, with RF
-and LO at rest, so the trim range of 63 steps is about ±98 mV at typical,
-±105 mV at slow and ±86 mV at fast. The slack of sar_cal comes from the
+and LO at rest. At rest all four quad devices conduct and join the fold
+nodes, which lowers the load, so this step reads about 20 % below the step
+with the LO running. The model bench, which holds the quad in one LO phase,
+fits 3.87 mV at typical, 4.07 mV at slow and 3.31 mV at fast, a trim range of
+about ±122 mV, ±128 mV and ±104 mV. The slack of sar_cal comes from the
 routed layout with parasitics extracted by OpenRCX, at the ss -40 °C 1.60 V
-and ff -40 °C 1.95 V Liberty corners. The logic bench and the reset test
-have no figures yet. Their rows (logic_bench and logic_reset) stand in
-signoff/pending.
+and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3974 searches
+with a worst in-range residual of 2.17 mV against its bound of 2.23 mV, and
+the reset test found no unknown output or register in its six cases.
 
 Calibration
 -----------
@@ -484,7 +492,7 @@ the trim code is 100000, DONE is low, the comparator clock is off and its SR
 latch is cleared. The release of RST_N is asynchronous to CLK and passes a
 two-stage synchroniser. The benches release it 5 ns before a falling CLK edge,
 and a release on a CLK edge has not been simulated. The search then runs from
-CLK alone and takes 12 CLK cycles.
+CLK alone and takes 15 CLK cycles.
 
 .. list-table::
    :header-rows: 1
@@ -508,28 +516,29 @@ CLK alone and takes 12 CLK cycles.
      - rising edge 4, falling edge after it
      - 600, 660
    * - bit 4 settles, then is compared and decided
-     - rising edges 5 (decision dropped) and 6
-     - 860
+     - rising edges 5 and 6 (decisions dropped) and 7
+     - 960
    * - bit 3 settles, then is compared and decided
-     - rising edges 7 (dropped) and 8
-     - 1060
+     - rising edges 8 (dropped) and 9
+     - 1160
    * - bit 2 settles, then is compared and decided
-     - rising edges 9 (dropped) and 10
-     - 1260
-   * - bit 1 compared and decided
-     - rising edge 11
+     - rising edges 10 (dropped) and 11
      - 1360
-   * - bit 0 decided, code latched, DONE high, half-LSB source and comparator
-       clock off
-     - falling edge after rising edge 12
-     - 1461
+   * - bit 1 settles, then is compared and decided
+     - rising edges 12 (dropped) and 13
+     - 1560
+   * - bit 0 settles and is decided, code latched, DONE high, half-LSB
+       source and comparator clock off
+     - rising edges 14 (dropped) and 15, falling edge after 15
+     - 1761
 
 The comparator evaluates on each gated rising edge of CLK, and the search
 takes its decision on the following falling edge and sets the next trial bit.
-The trials of bits 4, 3 and 2 get one more cycle to settle, because a large
-trim step takes longer than one 40 ns low phase at 60 % duty. During the
+Every trial after the first gets one more cycle to settle and the trial of
+bit 4 two, because the IF pole of about 24 ns leaves a trim step short after
+one 40 ns low phase at 60 % duty. During the
 search the half-LSB source is steered to FN, so the residual after it is
-switched off lies within ±½ LSB. DONE rises 11.4 to 12.6 CLK periods after
+switched off lies within ±½ LSB. DONE rises 14.4 to 15.6 CLK periods after
 the release, depending on the phase of the release and the duty cycle.
 
 Interface
@@ -569,10 +578,10 @@ DONE and TRIM are driven to VSS and VDD with 200 ps edges.
    code against time for mismatch sample 2 of the cal bench at the typical
    corner, extracted core (`signoff sim signoff/cismix.toml cal --corner
    typical --samples 2`, plotted by doc/plots/calibration.tcl). The offset is
-   -13.5 mV before trim and 1.65 mV after it, at code 36 after 12 cycles.
+   -13.5 mV before trim and 1.65 mV after it, at code 36 after 15 cycles.
    The start-up transient of the first 50 ns lies below the plotted range.
 
-Sample 1 of the same run ends at code 31 with 5.80 mV before trim and 2.40 mV
+Sample 1 of the same run ends at code 30 with 5.80 mV before trim and 1.43 mV
 after it. `signoff sim` takes two samples or more, and the second shows the
 larger search.
 
