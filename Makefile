@@ -1,6 +1,6 @@
 CELLS := rf_gm lo_quad fold_out cmfb_ota trim_dac strongarm bias
 CORE_LEAVES := rf_gm lo_quad fold_out
-BENCHES := gain s11 cal cmfb startup dac_step
+BENCHES := gain s11 cal cmfb startup dac_step model logic logic_reset logic_flow
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/mixer_core.spice
 CONFIG := signoff/cismix.toml

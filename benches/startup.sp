@@ -44,7 +44,8 @@ print ota_high_margin_v
 
 meas tran settled find common_mode at=3.19u
 meas tran peak max common_mode from=3.2u to=4u
-meas tran trough min common_mode from=3.2u to=4u
+meas tran peak_time max_at common_mode from=3.2u to=4u
+meas tran trough min common_mode from=$&peak_time to=4u
 meas tran final find common_mode at=4u
 let cm_step_peak_mv = 1000 * (peak - settled)
 let cm_step_ringing_pct = 100 * (final - trough) / (peak - settled)

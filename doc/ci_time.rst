@@ -5,8 +5,10 @@ CI time
 benches of the whole mixer with the core from its extracted layout at three
 corners. The gain, s11, cmfb and startup rows run each corner at -40 °C and
 85 °C, the gain_typical and power rows add the typical corner at 27 °C, the
-calibration rows run 10 mismatch samples at each corner, and dac_step runs
-once at each corner. Its planted fault reruns gain_typical. Then
+calibration rows run 10 mismatch samples at each corner, and dac_step and the
+model bench run once at each corner. The logic bench, the reset test and the
+OpenROAD flow run once. The planted faults rerun gain_typical, half_step
+(dac_step at each corner), logic_bench and logic_reset. Then
 signoff/mixer_core.toml runs DRC, LVS and core_gain, the gain case at three
 corners and both temperature ends, and its planted fault reruns LVS. Every
 ngspice run uses one thread.
@@ -32,6 +34,16 @@ Each figure is the user CPU time of one ngspice run of the deck that
    * - cal, slow corner, sample 1 (1.7 µs transient, d_cosim, Gear)
      - extracted
      - 305 s
+   * - model bench, one corner (block benches, model in Icarus, 1 µs
+       transistor gain case)
+     - schematic
+     - about 180 s
+   * - logic bench (Icarus, 3974 searches)
+     - model
+     - 80 s
+   * - OpenROAD flow of sar_cal
+     - routed logic
+     - 52 s
    * - cal, slow corner, sample 1 (trapezoidal)
      - schematic
      - 88 s
@@ -72,11 +84,17 @@ LVS.
 Measured CI
 -----------
 
-`bash .ci/run` on a fresh clone of commit 9a039ce with an empty HOME took
-49 min 32 s of wall time and 260.5 min of user CPU time on this machine,
-while one other job of two ngspice runs at a time shared it. Within it the
-spec check of signoff/cismix.toml took 2276 s, its planted fault 316 s, and
-the spec check of signoff/mixer_core.toml 352 s. DRC took 9 s and LVS 2 s.
-This is over the 30 minutes that CI aims at. The 10 slow calibration samples
-are the longest runs and start last, so the spec check ends with fewer runs
-than cores for its last ten minutes.
+`bash .ci/run` on a fresh clone of commit e001f21 with an empty HOME took
+42 min 2 s of wall time and 275.4 min of user CPU time on this machine, with
+no other job running. The calibration transient is now 2.0 µs, because the
+15-cycle search ends at 1.76 µs. Within it the spec check of
+signoff/cismix.toml took 1785 s, its four planted faults 352 s, and the spec
+check of signoff/mixer_core.toml 356 s. DRC took 8 s and LVS 2 s. This is
+over the 30 minutes that CI aims at. The 10 slow calibration samples are the
+longest runs and start last, so the spec check ends with fewer runs than
+cores for its last minutes.
+
+An earlier CI run of commit 9a039ce, with the 1.7 µs calibration transient
+and without the model, the logic and their faults, took 49 min 32 s of wall
+time and 260.5 min of user CPU time while another job of two ngspice runs
+at a time shared the machine.

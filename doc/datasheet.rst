@@ -320,8 +320,8 @@ the digits that README.md prints.
      - extracted
      - short benches
    * - offset after trim, worst of 10 samples
-     - 1.8
-     - 2.4
+     - 1.7
+     - 2.8
      - 3.5
      - mV
      - ≤ 15
@@ -344,7 +344,7 @@ the digits that README.md prints.
      - extracted
      - CI
    * - final trim code over 10 samples
-     - 25
+     - 26
      -
      - 47
      -
@@ -352,8 +352,8 @@ the digits that README.md prints.
      - extracted
      - CI
    * - largest settled input decided wrongly, worst of 10 samples
-     - 0.63
-     - 0.73
+     - 0.62
+     - 0.78
      - 1.39
      - mV
      -

@@ -206,3 +206,17 @@ cycle and the trial of bit 4 two (a two-bit settling count in sar_cal), so
 the search takes 15 cycles and the logic bench passes with a worst residual
 of 2.17 mV against 2.23 mV. The cal bench reads the offset after trim from
 1.90 µs to 2.00 µs, 140 ns after DONE, and stops at 2.0 µs.
+
+Common-mode step read as ringing
+--------------------------------
+
+The startup bench steps 10 µA into each output at 3.2 µs and reads
+cm_step_ringing_pct, the undershoot below the final value over the step's
+peak. Its trough was taken from 3.2 µs, before the peak, so a common mode
+still falling at 4 µs read as ringing: 34.5 % at slow and -40 °C on the
+extracted core. The trough is now taken from the time of the peak. In
+`signoff sim signoff/cismix.toml startup --corner CORNER --at temp=-40,85`
+(extracted core) the figure reads 0 and 0.08 % at slow and 9.0 % and 4.8 % at
+fast, at -40 °C and 85 °C. At slow and -40 °C the common mode falls without
+undershoot but is still 16 mV above its value before the step 0.8 µs after
+it. No row bounds this figure.

@@ -41,10 +41,10 @@ samples at each corner.
 | conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.7 (19.2 at 85 °C) | 19.5 | 18.2 | gain |
 | supply power (mW) | ≤ 10 | 3.04 | | | gain |
 | S11 at 2.45 GHz (dB) | ≤ -10 | -31.6 | -22.3 | -22.6 | s11 |
-| offset after trim, worst sample (mV) | ≤ 15 | 2.4 | 3.5 | 1.8 | cal |
-| calibration cycles | ≤ 16 | 12 | 12 | 12 | cal |
-| trim code over the samples | | 26 to 46 | 27 to 47 | 25 to 45 | cal |
-| largest settled input decided wrongly (mV) | | 0.73 | 1.39 | 0.63 | cal |
+| offset after trim, worst sample (mV) | ≤ 15 | 2.8 | 3.5 | 1.7 | cal |
+| calibration cycles | ≤ 16 | 15 | 15 | 15 | cal |
+| trim code over the samples | | 26 to 46 | 27 to 47 | 26 to 45 | cal |
+| largest settled input decided wrongly (mV) | | 0.78 | 1.39 | 0.62 | cal |
 | offset before trim, sigma (mV) | ≤ 40, stretch | 19.9 | 22.2 | 17.2 | cal |
 | CM loop phase margin (°) | ≥ 45 | 63.1 | 69.7 | 58.4 | cmfb |
 | CM error 2 µs after the supply ramp (mV) | ≤ 20 | 4.9 | 3.2 | 6.7 | startup |
@@ -53,16 +53,38 @@ samples at each corner.
 | least Vsd - Vsat of a DAC unit (V) | ≥ 0.05 | 0.26 | 0.29 | 0.22 | gain |
 | OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.13 | 0.32 | cmfb |
 | OTA output from the nearer rail (V) | ≥ 0.2 | 0.64 | 0.58 | 0.73 | startup |
+| model gain against the transistors (dB) | ≤ 1 | 0.18 | 0.20 | 0.19 | model |
+| input 1 dB compression point, model (dBm) | ≥ -15, stretch | -8.8 | -11.2 | -6.5 | model |
 
 [doc/datasheet.rst](doc/datasheet.rst) gives these figures as minimum, typical
 and maximum, with the plots of the gain, the IF spectrum and the calibration.
 
-The limits of the last five rows are the project's own, set in
-signoff/cismix.toml with their reasons. The calibration search takes DONE
-high at 1.46 µs in every sample, 12 CLK cycles after RST_N is released at
-255 ns. The model rows (gain agreement and the compression point) and the
-logic rows are not built yet and stand in signoff/pending, which `make test`
-prints.
+The limits of the five rows from the half-LSB step to the OTA output are the
+project's own, set in signoff/cismix.toml with their reasons. The calibration
+search takes DONE high at 1.76 µs in every sample, 15 CLK cycles after RST_N
+is released at 255 ns.
+
+The model rows compare the real-number model with its own transistor gain
+case on the schematic core, with estimated wire loads, at each corner's own
+temperature. There the transistors give 19.61 dB at typical, 21.01 dB at slow
+and 18.13 dB at fast, and the model 19.79 dB, 21.21 dB and 17.94 dB
+(doc/model.rst). The logic rows of the same CI run are met as follows.
+
+| figure | limit | value | bench |
+|---|---|---|---|
+| failed checks of the logic bench (model, slow parameters) | 0 | 0 of 67763 | logic |
+| outputs and registers unknown after reset (Icarus) | 0 | 0 | logic_reset |
+| worst setup slack of sar_cal, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 7.26 | logic_flow |
+| worst hold slack of sar_cal (ns) | ≥ 0 | 0.21 | logic_flow |
+| violations after detailed routing | 0 | 0 | logic_flow |
+
+Five planted faults are caught by the faults checks: vbp_replica_half (bias)
+by gain_typical, half_lsb_quarter (trim_dac, which moves the model's half-LSB
+step from -1.94 mV to -0.87 mV at typical) by half_step, settling_one_short
+(sar_cal) by logic_bench and settling_reset_dropped (sar_cal) by
+logic_reset, and quad_lo_swapped (the drawn core) by LVS in
+signoff/mixer_core.toml. signoff/pending lists two findings in the dac_step
+and startup benches, with their reasons.
 
 The core's own device margins need the schematic, because the extracted core
 renumbers its devices. `make margins` runs the gain case on the schematic at
@@ -149,19 +171,21 @@ leaf cells netlisted from xschem/.
 RST_N low holds the trim code at 100000, DONE low and the comparator clock
 off. Two CLK rising edges after RST_N rises, the comparator enable rises on a
 falling edge, and the comparator then evaluates on every rising edge. The
-search takes each decision on the falling edge and sets the next trial bit. The
-trials of bits 4, 3 and 2 get one more clock cycle to settle, and the decision
-of that cycle is not used. A half-LSB source is steered to FN during the
+search takes each decision on the falling edge and sets the next trial bit.
+Every trial after the first gets one more clock cycle to settle and the trial
+of bit 4 two, and the decisions of those cycles are not used. A half-LSB source is steered to FN during the
 search, so the final residual lies within ±½ LSB once it is switched off.
 After the sixth decision DONE rises and the comparator clock stops, so the
 comparator puts no kickback on the IF outputs in normal operation. The search
-takes 12 CLK cycles from the release of RST_N.
+takes 15 CLK cycles from the release of RST_N.
 
 ## Tools and set-up
 
 The project needs ngspice 45 (with XSPICE and d_cosim), xschem, Verilator,
-Magic 8.3, netgen and KLayout (which the sign-off runs for LVS and DRC),
-tclsh 8.6 with tcllib, GNU make and the SKY130 kit under `PDK_ROOT`. The
+Icarus Verilog, Magic 8.3, netgen and KLayout (which the sign-off runs for LVS
+and DRC), Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`,
+tclsh 8.6 with tcllib, GNU make and time, and the SKY130 kit under
+`PDK_ROOT`. The
 layout plot needs Python with the klayout module (`PYTHON_EXE`). The
 datasheet plots (`make plots`) need gnuplot with its pngcairo terminal
 (Debian's gnuplot-nox), which `.ci/run` installs. The sign-off is made by
@@ -178,10 +202,16 @@ failing item is listed in signoff/pending.
 | `make margins` | runs the margins bench on the schematic at every corner and both temperature ends (the core's device margins) |
 | `make crossings` | runs the block benches at the corner crossings of runs/crossings.toml |
 | `make comparator-offset` | runs strongarm alone for 10 seeds at each corner (runs/comparator.toml) |
+| `make logic` | runs the logic bench and the reset test of sar_cal in Icarus |
+| `make flow` | runs sar_cal through the OpenROAD flow (flow/logic_flow.tcl) |
+| `make compression` | fits the model at slow and compares its gain at -15 and -10 dBm with the transistors (runs/compression.toml) |
+| `make model-parameters` | fits the model at slow and writes model/parameters/slow.svh, which the logic bench reads |
+| `make plots` | makes the runs of the datasheet's plots and draws them into doc/ |
 
 `bash .ci/run` installs the Debian packages that the build needs (make, git,
-tcl, tcllib and g++ for the Verilator library), checks that the kit's tools
-are on the path, and then calls `make test`.
+tcl, tcllib, g++ for the Verilator library, time for the flow and gnuplot-nox
+for the plots), checks that the kit's tools are on the path, and then calls
+`make test`.
 The slow-corner DAC step of the design review is
 `signoff sim signoff/cismix.toml dac_step --corner slow`.
 
@@ -191,4 +221,7 @@ doc/design_review.rst holds the review of the plan, doc/design_notes.rst the
 design failures met and their fixes, doc/corner_crossings.rst the runs at the
 corner crossings and the core's margins, doc/comparator_offset.rst the
 comparator's own offset over 10 seeds at each corner, and doc/ci_time.rst the
-CPU time of the sign-off runs.
+CPU time of the sign-off runs. doc/datasheet.rst is the datasheet,
+doc/model.rst describes the real-number model, its fit and the compression
+check, doc/logic_bench.rst the logic bench and the reset test, and
+doc/logic_flow.rst the OpenROAD flow of sar_cal.
