@@ -134,7 +134,9 @@ simulation unless it is marked extracted.
      - About 67 ngspice runs may take 45 minutes on 8 cores.
      - Cal bench shortened, circuit faults aimed at short benches.
      - CPU time recorded in the CI time document.
-     - Recorded. About 57 CPU minutes in all.
+     - Recorded. With the extracted core, the 2.0 µs cal transient,
+       the model and the logic, CI takes 42 min of wall time and
+       275 CPU minutes, over the 30-minute aim.
 
    * - R11
      - medium
