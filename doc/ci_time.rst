@@ -47,6 +47,9 @@ Each figure is the user CPU time of one ngspice run of the deck that
    * - cal, slow corner, sample 1 (trapezoidal)
      - schematic
      - 88 s
+   * - dac_step, slow corner (1.05 µs transient with the LO running)
+     - extracted
+     - 315 s
    * - startup, cmfb, s11
      - schematic
      - 1 s to 3 s
@@ -92,7 +95,9 @@ signoff/cismix.toml took 1785 s, its four planted faults 352 s, and the spec
 check of signoff/mixer_core.toml 356 s. DRC took 8 s and LVS 2 s. This is
 over the 30 minutes that CI aims at. The 10 slow calibration samples are the
 longest runs and start last, so the spec check ends with fewer runs than
-cores for its last minutes.
+cores for its last minutes. In that run dac_step still held the LO at rest
+and took seconds. With the LO running it takes about 5 CPU minutes a corner,
+in the spec check and again in the fault half_lsb_quarter.
 
 An earlier CI run of commit 9a039ce, with the 1.7 µs calibration transient
 and without the model, the logic and their faults, took 49 min 32 s of wall

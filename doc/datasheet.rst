@@ -360,25 +360,25 @@ the digits that README.md prints.
      - extracted
      - CI
    * - trim step of one LSB at the IF outputs
-     - 2.74
-     - 3.10
-     - 3.32
+     - 3.38
+     - 3.79
+     - 3.97
      - mV
      -
      - extracted
      - short benches
    * - half-LSB step over the LSB step
+     - 0.4945
      - 0.4996
-     - 0.5000
-     - 0.5000
+     - 0.4997
      -
      - 0.4 to 0.6
      - extracted
      - short benches
    * - residual of a 16-unit trim step after 140 ns
-     - 0.03
-     - 0.07
-     - 0.14
+     - 0.13
+     - 0.17
+     - 0.26
      - mV
      - ≤ 1.8
      - extracted
@@ -469,12 +469,11 @@ compression point is interpolated linearly between the points at -10 dBm and
 -5 dBm of the gain curve, so it is coarse. The IF output pole is the model's
 fitted time constant of 23.8 ns from fold_out with the full IF load.
 
-The trim step is the IF output step of bit 0 in the dac_step bench, with RF
-and LO at rest. At rest all four quad devices conduct and join the fold
-nodes, which lowers the load, so this step reads about 20 % below the step
-with the LO running. The model bench, which holds the quad in one LO phase,
-fits 3.87 mV at typical, 4.07 mV at slow and 3.31 mV at fast, a trim range of
-about ±122 mV, ±128 mV and ±104 mV. The slack of sar_cal comes from the
+The trim step is the IF output step of bit 0 in the dac_step bench, with the
+LO running and RF silent, so the trim range of 63 steps is about ±119 mV at
+typical, ±125 mV at slow and ±106 mV at fast. The model bench fits 3.87 mV,
+4.07 mV and 3.31 mV from its fold bench, which holds the quad in one LO
+phase. The slack of sar_cal comes from the
 routed layout with parasitics extracted by OpenRCX, at the ss -40 °C 1.60 V
 and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3974 searches
 with a worst in-range residual of 2.17 mV against its bound of 2.23 mV, and

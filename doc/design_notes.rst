@@ -220,3 +220,21 @@ extracted core. The trough is now taken from the time of the peak. In
 fast, at -40 °C and 85 °C. At slow and -40 °C the common mode falls without
 undershoot but is still 16 mV above its value before the step 0.8 µs after
 it. No row bounds this figure.
+
+DAC step bench with the LO at rest
+----------------------------------
+
+The dac_step bench first ran with the LO pins grounded. All four quad
+devices then conduct and join FP and FN through the pair drains, as in the
+first fold bench of the model, so the bit-0 step read 3.10 mV at typical
+against 3.87 mV fitted by the model bench, and the 16-unit step settled with
+a shorter time constant than in operation. The bench now runs the LO at
+0 dBm from 2 × 25 Ω with RF silent, as in the search, and reads each level as
+a 2 ns mean. `signoff sim signoff/cismix.toml dac_step --corner CORNER`
+(extracted core) gives a bit-0 step of 3.79 mV at typical, 3.97 mV at slow
+and 3.38 mV at fast, half_step_lsb of 0.4996, 0.4997 and 0.4945, and a
+residual of 0.17 mV, 0.26 mV and 0.13 mV 140 ns after a 16-unit step. At
+slow the step leaves 13.4 mV of 63.2 mV after 40 ns, a time constant of
+25.8 ns against the 26.0 ns that the model bench fits. The copy of the output
+path without 2 pF across the outputs was dropped, because each LO-running
+copy costs about six CPU minutes a corner.

@@ -150,9 +150,10 @@ simulation unless it is marked extracted.
        pole, every trial after the first got one extra cycle and the trial
        of bit 4 two, 15 cycles in all, and the offset after trim is read
        from 1.90 µs to 2.00 µs (design notes).
-     - dac_step bench at slow: a 16-unit step leaves 9.7 mV after
-       40 ns with 2 pF across the outputs and 0.4 mV without. The extra
-       cycle decides 140 ns after the code change, with 0.13 mV left.
+     - dac_step bench at slow, with the LO running: a 16-unit step
+       leaves 13.4 mV of 63.2 mV after 40 ns and 0.26 mV after 140 ns,
+       where one extra cycle decides (an earlier run with the LO at rest
+       gave 0.4 mV after 40 ns without the 2 pF across the outputs).
        offset_trimmed and cal_cycles rows run with the heavier load, and
        the logic bench checks every decision on the model.
      - Fixed. 15 cycles at every corner, against 16.
@@ -184,8 +185,8 @@ as extracted simulate mixer_core from its layout, capacitance only.
      - One whole unit switched between VSS and FN.
      - dac_step prints half_step_lsb at every corner, bound by the row
        half_step.
-     - Fixed. half_step_lsb reads 0.500 at typical and slow and 0.4997
-       at fast (dac_step, schematic core).
+     - Fixed. half_step_lsb reads 0.4996 at typical, 0.4997 at slow and
+       0.4945 at fast (dac_step with the LO running, extracted core).
 
    * - R13
      - medium

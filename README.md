@@ -48,8 +48,8 @@ samples at each corner.
 | offset before trim, sigma (mV) | ≤ 40, stretch | 19.9 | 22.2 | 17.2 | cal |
 | CM loop phase margin (°) | ≥ 45 | 63.1 | 69.7 | 58.4 | cmfb |
 | CM error 2 µs after the supply ramp (mV) | ≤ 20 | 4.9 | 3.2 | 6.7 | startup |
-| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.500 | 0.500 | 0.500 | dac_step |
-| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.07 | 0.14 | 0.03 | dac_step |
+| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.500 | 0.500 | 0.494 | dac_step |
+| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.17 | 0.26 | 0.13 | dac_step |
 | least Vsd - Vsat of a DAC unit (V) | ≥ 0.05 | 0.26 | 0.29 | 0.22 | gain |
 | OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.13 | 0.32 | cmfb |
 | OTA output from the nearer rail (V) | ≥ 0.2 | 0.64 | 0.58 | 0.73 | startup |
@@ -83,8 +83,8 @@ by gain_typical, half_lsb_quarter (trim_dac, which moves the model's half-LSB
 step from -1.94 mV to -0.87 mV at typical) by half_step, settling_one_short
 (sar_cal) by logic_bench and settling_reset_dropped (sar_cal) by
 logic_reset, and quad_lo_swapped (the drawn core) by LVS in
-signoff/mixer_core.toml. signoff/pending lists two findings in the dac_step
-and startup benches, with their reasons.
+signoff/mixer_core.toml. signoff/pending, the list of unmet rows and parts
+not yet built, is empty.
 
 The core's own device margins need the schematic, because the extracted core
 renumbers its devices. `make margins` runs the gain case on the schematic at
