@@ -87,19 +87,19 @@ LVS.
 Measured CI
 -----------
 
-`bash .ci/run` on a fresh clone of commit e001f21 with an empty HOME took
-42 min 2 s of wall time and 275.4 min of user CPU time on this machine, with
-no other job running. The calibration transient is now 2.0 µs, because the
-15-cycle search ends at 1.76 µs. Within it the spec check of
-signoff/cismix.toml took 1785 s, its four planted faults 352 s, and the spec
-check of signoff/mixer_core.toml 356 s. DRC took 8 s and LVS 2 s. This is
-over the 30 minutes that CI aims at. The 10 slow calibration samples are the
+`bash .ci/run` on a fresh clone of commit 2e2ba3f with an empty HOME took
+58 min 45 s of wall time and 361.7 min of user CPU time on this machine, with
+no other job running. Within it the spec check of signoff/cismix.toml took
+2540 s, its four planted faults 592 s, and the spec check of
+signoff/mixer_core.toml about 6 minutes. DRC took 6 s and LVS 3 s. The
+calibration transient is 2.0 µs, because the 15-cycle search ends at
+1.76 µs, and dac_step runs the LO, which costs about 5 CPU minutes a corner
+in the spec check and again in the fault half_lsb_quarter. This is well over
+the 30 minutes that CI aims at. The 10 slow calibration samples are the
 longest runs and start last, so the spec check ends with fewer runs than
-cores for its last minutes. In that run dac_step still held the LO at rest
-and took seconds. With the LO running it takes about 5 CPU minutes a corner,
-in the spec check and again in the fault half_lsb_quarter.
+cores for its last minutes.
 
-An earlier CI run of commit 9a039ce, with the 1.7 µs calibration transient
-and without the model, the logic and their faults, took 49 min 32 s of wall
-time and 260.5 min of user CPU time while another job of two ngspice runs
-at a time shared the machine.
+Two earlier runs, for comparison: commit e001f21 (dac_step with the LO at
+rest) took 42 min 2 s and 275.4 CPU minutes, and commit 9a039ce (1.7 µs
+calibration transient, no model or logic) 49 min 32 s and 260.5 CPU minutes
+while another job of two ngspice runs at a time shared the machine.

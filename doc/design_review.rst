@@ -135,8 +135,8 @@ simulation unless it is marked extracted.
      - Cal bench shortened, circuit faults aimed at short benches.
      - CPU time recorded in the CI time document.
      - Recorded. With the extracted core, the 2.0 µs cal transient,
-       the model and the logic, CI takes 42 min of wall time and
-       275 CPU minutes, over the 30-minute aim.
+       dac_step with the LO running, the model and the logic, CI takes
+       59 min of wall time and 362 CPU minutes, over the 30-minute aim.
 
    * - R11
      - medium
