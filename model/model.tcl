@@ -3,11 +3,8 @@ source [file join $root measure mixer.tcl]
 source [file join $root model fit.tcl]
 
 namespace eval model {
-    variable root
     variable run
     variable benches [file join $::root model benches]
-    variable rf_hz 2.452e9
-    variable if_hz 2.0e6
 }
 
 proc model::environment {name} {
@@ -58,15 +55,13 @@ proc model::raw {name} {
 
 # fundamental of positive minus negative over a whole number of periods
 proc model::tone {data positive negative frequency t0 t1} {
-    set time [raw::vector $data time]
-    set values [signal::difference [raw::vector $data $positive] [raw::vector $data $negative]]
-    return [lindex [signal::tone $time $values $frequency $t0 $t1] 0]
+    set values [mixer::differential $data $positive $negative]
+    return [lindex [signal::tone [raw::vector $data time] $values $frequency $t0 $t1] 0]
 }
 
 # conversion gain of the model in Icarus at one peak pin voltage
 proc model::model_gain {amplitude} {
     variable run
-    variable if_hz
     set output [file join $run model_if.txt]
     file delete $output
     if {[catch {exec vvp -n [file join $run gain_case.vvp] +rf_v=$amplitude +out=$output} message]} {
@@ -90,7 +85,7 @@ proc model::model_gain {amplitude} {
     if {[llength $times] < 5000} {
         return -code error "the model's output holds [llength $times] samples, not a whole window"
     }
-    set if_amplitude [lindex [signal::tone $times $values $if_hz 500e-9 1000e-9 5000] 0]
+    set if_amplitude [lindex [signal::tone $times $values $mixer::if_hz 500e-9 1000e-9 5000] 0]
     return [expr {20.0 * log10($if_amplitude / $amplitude)}]
 }
 
@@ -142,8 +137,8 @@ proc model::fit {} {
     write operating.spice ".param vfold=[dict get $fold vfold]\n"
     spice quad
     set data [raw quad.raw]
-    set rf [tone $data v(rfp) v(rfn) 2.452e9 50e-9 550e-9]
-    set drawn_if [tone $data i(vqn) i(vqp) 2.0e6 50e-9 550e-9]
+    set rf [tone $data v(rfp) v(rfn) $mixer::rf_hz 50e-9 550e-9]
+    set drawn_if [tone $data i(vqn) i(vqp) $mixer::if_hz 50e-9 550e-9]
     set conversion [expr {$drawn_if / $rf}]
     set time [raw::vector $data time]
     set source [expr {([signal::mean $time [raw::vector $data v(dp)] 50e-9 550e-9] + \
@@ -154,11 +149,11 @@ proc model::fit {} {
     spice pair
     set amplitudes {}
     set currents {}
-    set t1 [expr {10e-9 + 50.0 / 2.452e9}]
+    set t1 [expr {10e-9 + 50.0 / $mixer::rf_hz}]
     foreach k {0 1 2} {
         set data [raw pair$k.raw]
-        lappend amplitudes [tone $data v(rfp) v(rfn) 2.452e9 10e-9 $t1]
-        lappend currents [tone $data i(vdn) i(vdp) 2.452e9 10e-9 $t1]
+        lappend amplitudes [tone $data v(rfp) v(rfn) $mixer::rf_hz 10e-9 $t1]
+        lappend currents [tone $data i(vdn) i(vdp) $mixer::rf_hz 10e-9 $t1]
     }
     set parameters [dict merge $parameters [fit::pair $amplitudes $currents]]
     dict set parameters ETA [fit::efficiency $conversion [dict get $parameters GM]]
