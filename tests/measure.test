@@ -16,6 +16,7 @@ proc near {value expected tolerance} {
 cases::mixer [file join $work gain_14db.raw] 28.28e-3 5.0 40.0
 cases::mixer [file join $work gain_8db.raw] 28.28e-3 2.5 -40.0
 cases::mixer [file join $work lo_swapped.raw] 28.28e-3 5.0 40.0 180.0
+cases::mixer [file join $work lo_leak.raw] 28.28e-3 5.0 40.0 0.0 20e-6
 
 test conversion-1 {a gain of 5 reads 13.98 dB at 40 degrees} -body {
     set figures [mixer::conversion [raw::read [file join $work gain_14db.raw]]]
@@ -32,6 +33,13 @@ test conversion-3 {an LO swapped against the IF turns the gain phase by 180 degr
     set figures [mixer::conversion [raw::read [file join $work lo_swapped.raw]]]
     list [near [dict get $figures gain_db] 13.979 0.05] [near [dict get $figures gain_phase_deg] -140.0 1.0]
 } -result {1 1}
+
+test conversion-4 {20 uV of LO across the RF pins reads -87 dBm beside a 28 mV RF tone} -body {
+    set leaky [mixer::conversion [raw::read [file join $work lo_leak.raw]]]
+    set clean [mixer::conversion [raw::read [file join $work gain_14db.raw]]]
+    list [near [dict get $leaky lo_at_rf_dbm] -86.99 0.3] [expr {[dict get $clean lo_at_rf_dbm] < -120.0}] \
+        [near [dict get $leaky gain_db] 13.979 0.05]
+} -result {1 1 1}
 
 # worst of several
 cases::margins [file join $work margins_a.raw] 0.05 0.12

@@ -33,18 +33,19 @@ proc cases::write_raw {path names step stop sample} {
 }
 
 # RF, LO and IF pins of a mixer with gain and phase (degrees) as given
-proc cases::mixer_sample {rf_peak gain phase lo_shift t} {
+proc cases::mixer_sample {rf_peak gain phase lo_shift leak t} {
     variable pi
-    set rf [expr {$rf_peak * cos(2 * $pi * 2.452e9 * $t + 0.3)}]
+    set rf [expr {$rf_peak * cos(2 * $pi * 2.452e9 * $t + 0.3) + $leak * cos(2 * $pi * 2.450e9 * $t + 0.7)}]
     set lo [expr {0.63 * cos(2 * $pi * 2.450e9 * $t - 1.1 + $lo_shift * $pi / 180.0)}]
     set if [expr {$gain * $rf_peak * cos(2 * $pi * 2.0e6 * $t + 0.3 + 1.1 + $phase * $pi / 180.0)}]
     return [list [expr {$rf / 2}] [expr {-$rf / 2}] [expr {$lo / 2}] [expr {-$lo / 2}] \
         [expr {0.9 + $if / 2}] [expr {0.9 - $if / 2}]]
 }
 
-proc cases::mixer {path rf_peak gain phase {lo_shift 0.0}} {
+# leak: LO amplitude across RFP - RFN
+proc cases::mixer {path rf_peak gain phase {lo_shift 0.0} {leak 0.0}} {
     write_raw $path {v(rfp) v(rfn) v(lop) v(lon) v(ifp) v(ifn)} 10e-12 1e-6 \
-        [list cases::mixer_sample $rf_peak $gain $phase $lo_shift]
+        [list cases::mixer_sample $rf_peak $gain $phase $lo_shift $leak]
 }
 
 # device margins: vds falls linearly to its least value at 750 ns
