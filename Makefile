@@ -41,14 +41,27 @@ typical: build
 check: build
 	tclsh tests/all.tcl
 
+# the configurations run side by side, each into its own log, which is
+# printed whole once both have ended
 signoff: build
-	@for config in signoff/*.toml; do \
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
-	@echo "pending rows:"
-	@cat signoff/pending
+		signoff run $$config > build/logs/signoff-$$name.log 2>&1 & \
+		pids="$$pids $$!:$$name"; \
+	done; \
+	status=0; \
+	for entry in $$pids; do \
+		if ! wait $${entry%%:*}; then status=1; fi; \
+		echo "== signoff run signoff/$${entry#*:}.toml"; \
+		cat build/logs/signoff-$${entry#*:}.log; \
+	done; \
+	echo "pending rows:"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: check signoff
 

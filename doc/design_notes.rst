@@ -78,9 +78,15 @@ Common-mode loop at a rail with the LO running
 The LO raises the pair's average Vds from 0.31 V to 0.43 V and its current by
 about 8 %, so the fixed part of M7 and M8 first left the CMFB part no room at
 fast and -40 °C. The LO bias resistor and the fixed part (30 units of the VBP
-diode) were retuned so that the OTA output stays at least 0.51 V from either
-rail at every corner, the least at slow and -40 °C (`signoff sim
-signoff/cismix.toml startup --corner slow`, schematic).
+diode) were retuned. The startup bench, which holds the LO at rest, then gave
+an OTA output at least 0.51 V from either rail, and this figure was first
+published as the margin. With the LO running the output sits lower. The gain
+bench now reads the OTA output over its window with the LO at 0 dBm, and
+`signoff sim signoff/cismix.toml gain --corner slow --at temp=-40` (merged
+extraction of the core) gives 0.339 V above VSS at slow and -40 °C, against
+0.523 V from the startup bench at the same point. The rows
+ota_output_low_margin_lo_running and ota_output_high_margin_lo_running hold
+the 0.2 V margin at the running point.
 
 LO gate bias
 ------------

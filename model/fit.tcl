@@ -223,3 +223,25 @@ proc fit::parameters {values {origin "one corner"}} {
     }
     return $text
 }
+
+# worst difference in percent between written parameters and a new fit; the
+# offsets are taken against the LSB where they are smaller, because a few
+# microvolts of comparator offset are not a share of anything
+proc fit::written_error {text values} {
+    set worst 0.0
+    set lsb [expr {abs([dict get $values LSB])}]
+    foreach name {GM G3 ETA RL TAU FOLD SWING OFFSET LSB HALF_STEP CMP_OFFSET} {
+        if {![regexp -line "^\\s*\\.$name\\s+\\((\\S+)\\),?\\s*$" $text -> written]} {
+            return -code error "no $name in the written parameters"
+        }
+        number $name $written
+        set fitted [dict get $values $name]
+        set scale [expr {abs($fitted)}]
+        if {$name in {OFFSET CMP_OFFSET}} {
+            set scale [expr {max($scale, $lsb)}]
+        }
+        set error [expr {100.0 * abs($written - $fitted) / $scale}]
+        set worst [expr {max($worst, $error)}]
+    }
+    return $worst
+}

@@ -183,6 +183,7 @@ proc model::transistor_gain {dbm} {
 }
 
 proc model::main {} {
+    global root
     prepare
     set parameters [fit]
     compile $parameters
@@ -207,6 +208,14 @@ proc model::main {} {
         gain_error_db [format %.3f [expr {abs($model_db - $transistor)}]] \
         ip1db_dbm [format %.2f $ip1db]]
     print_parameters $parameters
+
+    # the logic bench runs on the committed slow-corner copy of the fit
+    if {[environment SIGNOFF_CORNER] eq "slow"} {
+        set channel [open [file join $root model parameters slow.svh]]
+        set written [read $channel]
+        close $channel
+        puts "logic_parameters_error_pct = [format %.3f [fit::written_error $written $parameters]]"
+    }
 }
 
 proc model::print_parameters {parameters} {

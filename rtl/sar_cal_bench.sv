@@ -16,6 +16,10 @@ module sar_cal_bench;
     localparam real HIGH_PHASE = 20000.0;
     localparam real LOW_PHASE = 80000.0;
 
+    // a release just after a rising edge misses that edge in the reset
+    // synchroniser, which gives the longest search
+    localparam real AFTER_RISE = 1000.0;
+
     logic       clk;
     logic       rst_n;
     logic       dec;
@@ -32,6 +36,7 @@ module sar_cal_bench;
     integer checks;
     integer failures;
     integer searches;
+    integer cuts_after_done;
     real    worst_residual;
     real    longest_search;
     real    release_time;
@@ -149,10 +154,18 @@ module sar_cal_bench;
         end
     end
 
-    // reset and release
+    // reset and release; the outputs are gated by RST_N, so the registers
+    // behind them are read through the hierarchy as well
     task automatic check_reset(input string when);
         check(trim === 6'b100000 && done === 1'b0 && half === 1'b0 && cmp_en === 1'b0,
               $sformatf("TRIM %b DONE %b HALF %b CMP_EN %b %0s", trim, done, half, cmp_en, when));
+        check(search.state === search.IDLE && search.code === 6'b100000 && search.trial === 6'b100000
+              && search.settling === 2'd0 && search.release_sync === 2'b00,
+              $sformatf("state %b code %b trial %b settling %b release_sync %b %0s", search.state, search.code,
+                        search.trial, search.settling, search.release_sync, when));
+        check(search.half_q === 1'b0 && search.enable_q === 1'b0 && search.done_q === 1'b0,
+              $sformatf("half_q %b enable_q %b done_q %b %0s", search.half_q, search.enable_q, search.done_q,
+                        when));
     endtask
 
     task automatic assert_reset(input real phase);
@@ -251,6 +264,8 @@ module sar_cal_bench;
         release_reset(LOW_PHASE);
         repeat (edges) @(posedge clk);
         #(phase);
+        if (done === 1'b1)
+            cuts_after_done = cuts_after_done + 1;
         rst_n = 1'b0;
         holding = 1'b0;
         #1000;
@@ -277,6 +292,7 @@ module sar_cal_bench;
         checks = 0;
         failures = 0;
         searches = 0;
+        cuts_after_done = 0;
         worst_residual = 0.0;
         longest_search = 0.0;
         started = 1'b0;
@@ -313,9 +329,14 @@ module sar_cal_bench;
             end
         end
 
-        // reset during the search and just after DONE
+        // release just after a rising edge
         set_duty(60);
-        for (index = 1; index <= 14; index = index + 1) begin
+        run_search(-60e-3, 0.0, AFTER_RISE);
+        run_search(3.1e-3, 0.0, AFTER_RISE);
+        run_search(60e-3, 0.0, AFTER_RISE);
+
+        // reset during the search and just after DONE
+        for (index = 1; index <= 16; index = index + 1) begin
             cut_search(index, HIGH_PHASE, -23.4e-3);
             cut_search(index, LOW_PHASE, -23.4e-3);
         end
@@ -332,6 +353,7 @@ module sar_cal_bench;
 
         $display("searches = %0d", searches);
         $display("checks = %0d", checks);
+        $display("cuts_after_done = %0d", cuts_after_done);
         $display("longest_search_cycles = %.2f", longest_search);
         $display("worst_residual_mv = %.3f", worst_residual * 1e3);
         $display("failures = %0d", failures);

@@ -120,4 +120,21 @@ test parameters-1 {every parameter is written, and a missing one fails} -body {
         [catch {fit::parameters [dict remove $values LSB]}]
 } -result {1 11 1}
 
+test written-1 {a written copy of the fit differs by 0, a 3 % change in TAU reads 3 %} -body {
+    set values [dict create GM 5e-3 G3 0.2 ETA 0.9 RL 4200 TAU 24e-9 FOLD 150e-6 SWING 1.2 \
+                    OFFSET 0.002 LSB 4.1e-3 HALF_STEP -2.05e-3 CMP_OFFSET 1e-6]
+    set text [fit::parameters $values]
+    list [fit::written_error $text $values] \
+        [format %.3f [fit::written_error $text [dict set values TAU 24.72e-9]]]
+} -result {0.0 2.913}
+
+test written-2 {comparator offset is judged against the LSB, a missing line fails} -body {
+    set values [dict create GM 5e-3 G3 0.2 ETA 0.9 RL 4200 TAU 24e-9 FOLD 150e-6 SWING 1.2 \
+                    OFFSET 0.002 LSB 4.1e-3 HALF_STEP -2.05e-3 CMP_OFFSET 1e-6]
+    set text [fit::parameters $values]
+    set moved [format %.3f [fit::written_error $text [dict set values CMP_OFFSET 42e-6]]]
+    regsub -line {^.*\.SWING.*$} $text {} cut
+    list $moved [catch {fit::written_error $cut $values} message] $message
+} -result {1.000 1 {no SWING in the written parameters}}
+
 cleanupTests
