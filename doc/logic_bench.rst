@@ -22,8 +22,10 @@ pole and the largest LSB. These parameters were fitted by the model bench at
 the slow corner (`make model-parameters`): LSB 4.07 mV, half-LSB step
 -2.04 mV, output pole 26.0 ns. The model steps every 500 ps, 1/52 of the pole. RF and LO are zero.
 CLK is 10 MHz and its edges fall half a model step after the model's
-updates. RST_N changes only 20 ns or 80 ns after a rising CLK edge, never on
-a clock edge.
+updates. RST_N changes 20 ns or 80 ns after a rising CLK edge, never on a
+clock edge, except in three searches released 1 ns after a rising edge at
+60 % duty. Such a release misses that edge in the reset synchroniser and
+gives the longest search, 15.59 periods.
 
 Every search starts with a falling edge of RST_N, two or more cycles under
 reset, and a release. The bench waits for DONE, checks the final code, and
@@ -52,11 +54,17 @@ code must be 63.
        each code from 1 to 63, comparator offset 0, CLK 60 % and 40 % high
      - 252
      - a decision taken 0.25 mV from the threshold must be right
-   * - RST_N asserted 1 to 14 rising edges after release, 20 ns and 80 ns
-       after the edge (five of them after DONE), at +47.3 mV, then a new
-       search at -23.4 mV, CLK 60 % high
-     - 28
-     - outputs at their reset values 1 ns after RST_N falls, new search
+   * - Release 1 ns after a rising CLK edge at -60 mV, +3.1 mV and +60 mV,
+       CLK 60 % high
+     - 3
+     - DONE within 16 cycles of the release
+   * - RST_N asserted 1 to 16 rising edges after release, 20 ns and 80 ns
+       after the edge, at +47.3 mV, then a new search at -23.4 mV, CLK 60 %
+       high. Three of these resets fall after DONE (edge 15 at 80 ns and
+       edge 16 at both phases), as the bench's cuts_after_done figure counts.
+     - 32
+     - outputs and registers at their reset values 1 ns after RST_N falls,
+       new search
    * - First decision at ±60 mV with the comparator latch preset to the
        wrong decision, and to X, after release and before its first gated
        edge, and a plain search at -60 mV, CLK 60 % and 40 % high
@@ -66,7 +74,10 @@ code must be 63.
 Every search is also checked for the following:
 
 - TRIM at 100000 and DONE, HALF and CMP_EN low 1 ns after RST_N falls and
-  just before release;
+  just before release, and, read through the hierarchy because the outputs
+  are gated by RST_N, the state at IDLE, code and trial at 100000, the
+  settling count and the reset synchroniser at 0 and half_q, enable_q and
+  done_q low;
 - TRIM at 100000 with HALF on at the first gated rising edge;
 - no output change while CLK is high, so CMP_EN never cuts a gated clock
   pulse;
@@ -85,6 +96,8 @@ The bench prints the figures below, with a line for every failed check.
      - searches run
    * - checks
      - checks made
+   * - cuts_after_done
+     - resets of the cut cases that fell after DONE
    * - longest_search_cycles
      - longest time from release to DONE, in CLK periods
    * - worst_residual_mv
@@ -146,12 +159,14 @@ following:
 
    * - searches
      - checks
+     - cuts_after_done
      - longest_search_cycles
      - worst_residual_mv
      - failures
-   * - 3974
-     - 67763
-     - 15.40
+   * - 3981
+     - 83981
+     - 3
+     - 15.59
      - 2.173
      - 0
 
@@ -214,8 +229,11 @@ the clearing of the settling count from the reset branch of sar_cal. The row
 logic_reset catches it. On a scratch copy with the patch applied, ``tclsh
 rtl/logic.tcl logic_reset`` gave unknown_outputs = 6, since the count is
 unknown in all six cases from 37 ns, against 0 on the clean copy. The logic
-bench does not see this slip, because Icarus takes the else branch of an if
-on an unknown condition, so the first search runs as usual.
+bench sees it too. On a scratch copy ``tclsh rtl/logic.tcl logic`` gave
+failures = 9857: the settling count read through the hierarchy is unknown
+or left over from the last search under reset (7978 failures), and a count
+left over delays DONE to 16.2 to 16.6 cycles after release (1853 failures).
+The fault stays aimed at logic_reset, the shorter run.
 
 settling_one_short (tests/faults/settling_one_short.patch) sets the settling
 count one short, so bit 4 gets one extra cycle and bits 3 to 0 none. The
