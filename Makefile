@@ -1,6 +1,6 @@
 CELLS := rf_gm lo_quad fold_out cmfb_ota trim_dac strongarm bias
 CORE_LEAVES := rf_gm lo_quad fold_out
-BENCHES := gain s11 cal cmfb startup dac_step model logic logic_reset logic_flow
+BENCHES := gain s11 cal cmfb startup dac_step noise model logic logic_reset logic_flow
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlist/%.spice) build/netlist/mixer_core.spice
 CONFIG := signoff/cismix.toml
@@ -30,6 +30,7 @@ include layout/layout.mk
 include runs/crossings.mk
 include runs/comparator.mk
 include runs/model.mk
+include runs/noise.mk
 include flow/flow.mk
 include doc/plots/plots.mk
 
