@@ -6,7 +6,7 @@ namespace eval noise {
 
     # blocks of benches/noise.sp by the part of the estimate that counts them
     variable parts {
-        xgm pair
+        xgm rf_gm
         rrfp source
         rrfn source
         xquad switches
@@ -222,13 +222,13 @@ proc noise::estimate {run kelvin} {
     set crossing [contributions [raw::read [file join $run noise_crossing.raw]]]
 
     set after [part_sum $if_held after_quad]
-    set pair [commutated [expr {[part_sum $lower pair] + [part_sum $upper pair]}] $z_if_ohm]
+    set rf_gm [commutated [expr {[part_sum $lower rf_gm] + [part_sum $upper rf_gm]}] $z_if_ohm]
     set source_lower [commutated [part_sum $lower source] $z_if_ohm]
     set source_upper [commutated [part_sum $upper source] $z_if_ohm]
     set flicker [part_sum $crossing switches flicker]
     set white [expr {[part_sum $crossing switches] - $flicker}]
     set switches [switching $white $flicker $crossing_gm_s $switch_a $lo_gate_v $z_if_ohm]
-    set total [expr {$after + $pair + $switches + $source_lower + $source_upper}]
+    set total [expr {$after + $rf_gm + $switches + $source_lower + $source_upper}]
 
     # each instance's IF density in its own part
     set instances [dict create]
@@ -239,7 +239,7 @@ proc noise::estimate {run kelvin} {
     }
     foreach sideband [list $lower $upper] {
         dict for {name entry} $sideband {
-            if {[dict get $entry part] in {pair source}} {
+            if {[dict get $entry part] in {rf_gm source}} {
                 set density [commutated [dict get $entry total] $z_if_ohm]
                 if {[dict exists $instances $name]} {
                     set density [expr {$density + [dict get $instances $name]}]
@@ -258,7 +258,7 @@ proc noise::estimate {run kelvin} {
 
     variable pi
     return [dict merge [figures $total $source_lower $source_upper $kelvin] [dict create \
-        after_quad $after pair $pair switches $switches source [expr {$source_lower + $source_upper}] \
+        after_quad $after rf_gm $rf_gm switches $switches source [expr {$source_lower + $source_upper}] \
         total $total gain_db [expr {20.0 * log10(2.0 / $pi * $gm_rf_s * $z_if_ohm)}] \
         lo_gate_v $lo_gate_v instances $instances]]
 }
@@ -383,7 +383,7 @@ proc noise::main {root} {
         nf_dsb_db [format %.2f [dict get $estimate nf_dsb_db]] \
         est_total_nv [nv [dict get $estimate total]] \
         est_after_quad_nv [nv [dict get $estimate after_quad]] \
-        est_pair_nv [nv [dict get $estimate pair]] \
+        est_rf_gm_nv [nv [dict get $estimate rf_gm]] \
         est_switches_nv [nv [dict get $estimate switches]] \
         est_source_nv [nv [dict get $estimate source]] \
         est_gain_db [format %.2f [dict get $estimate gain_db]] \

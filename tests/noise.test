@@ -58,7 +58,7 @@ test contributions-1 {instances add their pieces, keep their flicker share and f
         [near [dict get $found xfold.xr3 total] 16e-18 1e-24] [dict get $found xfold.xr3 part] \
         [dict get $found rrfp part] [dict get $found xgm.xm1 part] \
         [near [noise::part_sum $found after_quad] 25e-18 1e-24]
-} -result {1 1 1 after_quad source pair 1}
+} -result {1 1 1 after_quad source rf_gm 1}
 
 test contributions-2 {a generator lost from the instances fails against the plot's total} -body {
     noise_raw [file join $work noise_short.raw] [lreplace $plot 1 1 [expr {sqrt(40.0) * 1e-9}]]
