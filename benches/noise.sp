@@ -14,6 +14,9 @@ vd1 d1 0 0
 vd0 d0 0 0
 vhalf half 0 0
 
+* KLU breaks .noise, so the sparse solver is asked for by name
+.options sparse
+
 .control
 set num_threads=1
 set filetype=ascii
