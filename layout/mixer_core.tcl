@@ -5,6 +5,30 @@ snap internal
 cellname create mixer_core
 load mixer_core
 
+# dc current of each branch in mA at the fast corner and 85 C, from the
+# schematic operating point of the gain case
+array set current {
+    pair_drain 0.54
+    pair_source 0.54
+    vss_trunk 0.64
+    mirror 0.20
+    quad_drain 0.54
+    fold_source 0.72
+    cascode 0.21
+    load 0.21
+    cmfb 0.12
+    vdd_strap 0.72
+    vdd_rail 1.43
+    vss_rail 1.67
+}
+
+# average dc limits at 90 C from the kit's technology lef, per cut by via
+# level and per um of width by metal
+set cut_limit {0.36 0.29 0.48 0.48}
+set strap_limit {0 2.8 2.8 6.8 6.8}
+set margin 1.5
+set paths {}
+
 # drawing helpers, all in microns on the 5 nm grid
 
 proc grid {value} {
@@ -39,18 +63,81 @@ proc cut {level x y} {
         [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# dc sizing: cuts of a branch at a via level, and the width of its strap
+proc cuts_for {branch level} {
+    set limit [lindex $::cut_limit $level]
+    return [expr {max(1, int(ceil($::current($branch) * $::margin / $limit - 1e-9)))}]
+}
+
+proc strap_width {branch metal least} {
+    set need [expr {$::current($branch) * $::margin / [lindex $::strap_limit $metal]}]
+    return [grid [expr {max($least, ceil($need / 0.01) * 0.01)}]]
+}
+
+# array of separate cuts centred on x y, a row along x for h, a column for v
+# and a square for g; each array is listed in paths for the density check.
+# Returns the half extents of the cuts.
+proc via_array {branch level x y {shape h}} {
+    set count [cuts_for $branch $level]
+    set pitch [lindex {0.36 0.45 0.48 0.52} $level]
+    switch $shape {
+        h {set columns $count}
+        v {set columns 1}
+        g {set columns [expr {int(ceil(sqrt($count)))}]}
+    }
+    set rows [expr {int(ceil($count / double($columns)))}]
+    set half [lindex {0.085 0.13 0.14 0.16} $level]
+    set spanx [expr {($columns - 1) * $pitch / 2.0}]
+    set spany [expr {($rows - 1) * $pitch / 2.0}]
+    for {set j 0} {$j < $rows} {incr j} {
+        for {set i 0} {$i < $columns} {incr i} {
+            cut $level [expr {$x - $spanx + $i * $pitch}] [expr {$y - $spany + $j * $pitch}]
+        }
+    }
+    lappend ::paths [list $branch via $level [grid [expr {$x - $spanx - $half}]] \
+        [grid [expr {$y - $spany - $half}]] [grid [expr {$x + $spanx + $half}]] \
+        [grid [expr {$y + $spany + $half}]]]
+    return [list [expr {$spanx + $half}] [expr {$spany + $half}]]
+}
+
+# a strap on a dc path, listed in paths with the box that carries the current
+proc hstrap {branch metal x1 x2 y least} {
+    set width [strap_width $branch $metal $least]
+    hwire metal$metal $x1 $x2 $y $width
+    set y [grid $y]
+    lappend ::paths [list $branch metal $metal [grid [min $x1 $x2]] [grid [expr {$y - $width / 2.0}]] \
+        [grid [max $x1 $x2]] [grid [expr {$y + $width / 2.0}]]]
+    return $width
+}
+
+proc vstrap {branch metal x y1 y2 least} {
+    set width [strap_width $branch $metal $least]
+    vwire metal$metal $x $y1 $y2 $width
+    set x [grid $x]
+    lappend ::paths [list $branch metal $metal [grid [expr {$x - $width / 2.0}]] [grid [min $y1 $y2]] \
+        [grid [expr {$x + $width / 2.0}]] [grid [max $y1 $y2]]]
+    return $width
+}
+
 # via stack, level 0 being local interconnect; the pads meet the minimum
-# metal areas
-proc stack {x y from to} {
+# metal areas. A branch turns every cut into an array sized for it.
+proc stack {x y from to {branch ""} {shape h}} {
     set x [grid $x]
     set y [grid $y]
+    set reach {0 0}
     for {set level $from} {$level < $to} {incr level} {
-        cut $level $x $y
+        if {$branch eq ""} {
+            cut $level $x $y
+        } else {
+            lassign [via_array $branch $level $x $y $shape] hx hy
+            set reach [list [max [lindex $reach 0] $hx] [max [lindex $reach 1] $hy]]
+        }
     }
     for {set metal [max $from 1]} {$metal <= $to} {incr metal} {
         set half [expr {[lindex {0 0.32 0.38 0.5 0.5 1.6} $metal] / 2.0}]
-        rect metal$metal [expr {$x - $half}] [expr {$y - $half}] \
-            [expr {$x + $half}] [expr {$y + $half}]
+        set hx [expr {max($half, [lindex $reach 0] + 0.09)}]
+        set hy [expr {max($half, [lindex $reach 1] + 0.09)}]
+        rect metal$metal [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
     }
 }
 
@@ -189,16 +276,26 @@ proc gate_tracks {row cy top bottom {step 0.5}} {
     }
 }
 
-# extend a track to x and drop a via2 on it there
-proc tap_track {key x} {
+# extend a track to x and drop a via2 on it there, or an array along the
+# track sized for a branch
+proc tap_track {key x {branch ""}} {
     lassign $::track($key) x1 x2 y
-    if {$x < $x1 + 0.2} {
-        hwire metal2 [expr {$x - 0.2}] $x1 $y 0.28
+    set reach 0.2
+    if {$branch ne ""} {
+        set reach [expr {[cuts_for $branch 2] * 0.24 + 0.1}]
     }
-    if {$x > $x2 - 0.2} {
-        hwire metal2 $x2 [expr {$x + 0.2}] $y 0.28
+    if {$x < $x1 + $reach} {
+        hwire metal2 [expr {$x - $reach}] $x1 $y 0.28
     }
-    cut 2 $x $y
+    if {$x > $x2 - $reach} {
+        hwire metal2 $x2 [expr {$x + $reach}] $y 0.28
+    }
+    if {$branch eq ""} {
+        cut 2 $x $y
+    } else {
+        lassign [via_array $branch 2 $x $y h] hx
+        rect metal3 [expr {$x - $hx - 0.06}] [expr {$y - 0.2}] [expr {$x + $hx + 0.06}] [expr {$y + 0.2}]
+    }
     return $y
 }
 
@@ -253,9 +350,9 @@ proc resistor {name width cx cy orient l nx} {
 }
 
 # resistor end to metal "to"
-proc res_stack {cx cy orient w l nx k end to} {
+proc res_stack {cx cy orient w l nx k end to {branch ""} {shape h}} {
     lassign [res_end $cx $cy $orient $w $l $nx $k $end] x y
-    stack $x $y 1 $to
+    stack $x $y 1 $to $branch $shape
     return [list $x $y]
 }
 
@@ -275,8 +372,8 @@ lappend nodes DN
 fingers pair xm1m2 sky130_fd_pr__nfet_01v8 2 0.15 0 $pair_y $nodes $gates
 fingers pair xpair_left sky130_fd_pr__nfet_01v8 2 0.15 -6.36 $pair_y {VSS VSS VSS} {= =}
 fingers pair xpair_right sky130_fd_pr__nfet_01v8 2 0.15 6.36 $pair_y {VSS VSS VSS} {= =}
-strip_tracks pair [list DP [list [+ $pair_y 0.42] 0.28] VSS [list $pair_y 0.28] \
-    DN [list [- $pair_y 0.42] 0.28]]
+strip_tracks pair [list DP [list [+ $pair_y 0.5] 0.28] VSS [list $pair_y 0.44] \
+    DN [list [- $pair_y 0.5] 0.28]]
 gate_tracks pair $pair_y {GN GP} {GP GN}
 
 # mirror reference, one dummy finger at each end
@@ -286,14 +383,11 @@ fingers mirror xm3 sky130_fd_pr__nfet_01v8 2 0.15 0 $mirror_y \
 strip_tracks mirror [list REFD [list [+ $mirror_y 0.21] 0.28] VSS [list [- $mirror_y 0.21] 0.28]]
 gate_tracks mirror $mirror_y IBRF IBRF
 
+# the pair's sources leave on their own metal2 to the trunks, never through
+# the ring
 ring -7.5 [- $mirror_y 2.0] 7.5 [+ $pair_y 2.4] p
-foreach y [list $pair_y [- $mirror_y 0.21]] {
-    hwire metal2 -7.7 7.7 $y 0.28
-    foreach x {-7.5 7.5} {
-        cut 1 $x $y
-        rect metal1 [- $x 0.16] [- $y 0.16] [+ $x 0.16] [+ $y 0.16]
-    }
-}
+hstrap pair_source 2 -7.8 7.8 $pair_y 0.44
+hwire metal2 -7.7 7.7 [- $mirror_y 0.21] 0.28
 
 # rf gate bias and mirror resistors
 
@@ -307,10 +401,10 @@ foreach x {-9.3 9.3} {
     res_stack $x $bias_y 0 0.35 9 1 0 -1 3
 }
 set ibrf_y [expr {$bias_y - $reach}]
-lassign [res_stack 0 15.5 90 1.41 8.9 1 0 -1 3] x y
-vwire metal3 $x $ibrf_y $y 0.4
-lassign [res_stack 0 15.5 90 1.41 8.9 1 0 1 3] refd_x refd_r
-vwire metal3 $refd_x $refd_r [+ [tap_track mirror,REFD $refd_x] 0.2] 0.4
+lassign [res_stack 0 15.5 90 1.41 8.9 1 0 -1 3 mirror v] x y
+vstrap mirror 3 $x $ibrf_y $y 0.4
+lassign [res_stack 0 15.5 90 1.41 8.9 1 0 1 3 mirror v] refd_x refd_r
+vstrap mirror 3 $refd_x $refd_r [+ [tap_track mirror,REFD $refd_x mirror] 0.2] 0.4
 hwire metal3 -9.5 9.5 $ibrf_y 0.4
 riser mirror IBRF -1.6
 vwire metal3 -1.6 [- $ibrf_y 0.2] $mirror_y 0.4
@@ -318,8 +412,8 @@ vwire metal3 -1.6 [- $ibrf_y 0.2] $mirror_y 0.4
 # dc blocks, top plates on the gates so that the bottom plates load the rf
 # pins rather than the gates
 
-device xc1 sky130_fd_pr__cap_mim_m3_1 -21.73 17.0 mirror w 20 l 20
-device xc2 sky130_fd_pr__cap_mim_m3_1 21.73 17.0 0 w 20 l 20
+device xc1 sky130_fd_pr__cap_mim_m3_1 -21.73 15.5 mirror w 20 l 20
+device xc2 sky130_fd_pr__cap_mim_m3_1 21.73 15.5 0 w 20 l 20
 foreach side {-1 1} net {GP GN} {
     set x [expr {$side * 6.5}]
     riser pair $net $x
@@ -330,13 +424,30 @@ foreach side {-1 1} net {GP GN} {
 
 # termination and rf inputs
 
-resistor xr1 5p73 0 4.0 90 0.51 1
+# three strips of 300 ohm, so that the body is 80 % of the value, RFP on
+# their lower heads and RFN on their upper heads. The centre strip is
+# contacted either side of the IBRF wire.
+
+set term_y 5.445
+resistor xr1 5p73 0 $term_y 0 4.0 3
+foreach end {-1 1} {
+    foreach k {0 1 2} {
+        lassign [res_end 0 $term_y 0 5.73 4.0 3 $k $end] x y
+        foreach offset [expr {$k == 1 ? {-1.5 1.5} : {0}}] {
+            stack [+ $x $offset] $y 1 4
+        }
+    }
+    hwire metal4 -6.5 6.5 $y 0.8
+}
+hwire metal4 -22.5 -6.5 [lindex [res_end 0 $term_y 0 5.73 4.0 3 0 -1] 1] 0.8
+set y [lindex [res_end 0 $term_y 0 5.73 4.0 3 0 1] 1]
+hwire metal4 6.5 8.9 $y 0.8
+cut 3 8.7 $y
+hwire metal3 8.5 11.2 $y 0.5
 foreach side {-1 1} net {RFP RFN} {
-    lassign [res_stack 0 4.0 90 5.73 0.51 1 0 $side 4] x y
-    hwire metal4 $x [expr {$side * 22.5}] $y 0.8
-    vwire metal4 [expr {$side * 22.5}] 0 5.3 1.0
-    cut 3 [expr {$side * 22.5}] 5.0
-    vwire metal3 [expr {$side * 22.5}] 4.7 7.1 0.5
+    vwire metal4 [expr {$side * 22.5}] 0 4.0 1.0
+    cut 3 [expr {$side * 22.5}] 3.7
+    vwire metal3 [expr {$side * 22.5}] 3.4 5.8 0.5
     pin $net metal4 [expr {$side * 22.5 - 0.5}] 0 [expr {$side * 22.5 + 0.5}] 1.0
 }
 vwire metal3 0 0 [+ $ibrf_y 0.2] 0.4
@@ -344,14 +455,14 @@ pin IBRF metal3 -0.2 0 0.2 1.0
 
 # substrate ground
 
-hwire metal2 -56.5 56.5 0.8 1.0
+hstrap vss_rail 2 -56.5 56.5 0.8 1.0
 pin VSS metal2 -1.0 0.3 1.0 1.3
-foreach x {-2 -1 1 2} {
-    stack $x [- 4.0 [lindex [res_ring 5.73 0.51 1] 0]] 0 2
+foreach x {-6 -3 3 6} {
+    stack $x [- $term_y [lindex [res_ring 5.73 4.0 3] 1]] 0 2
 }
 foreach side {-1 1} {
     set x [expr {$side * 7.5}]
-    vwire metal2 $x 0.3 [+ $mirror_y -1.5] 0.4
+    vstrap vss_trunk 2 $x 0.3 [+ $pair_y 0.22] 0.6
     stack $x [+ $mirror_y -1.4] 1 2
     set ring [expr {$side * [lindex [res_ring 1.41 8.9 1] 1]}]
     stack $ring 15.5 0 2
@@ -359,21 +470,21 @@ foreach side {-1 1} {
     set ring [expr {$side * (9.3 - [lindex [res_ring 0.35 9 1] 0])}]
     stack $ring $bias_y 0 2
     hwire metal2 $ring $x $bias_y 0.38
-    vwire metal2 [expr {$side * 55.5}] 0.3 111.2 1.0
+    vstrap load 2 [expr {$side * 55.5}] 0.3 111.2 1.0
 }
 
-# switching quad, M3 M5 M6 M4 repeating in one row. The bottom gate contacts
-# all take GLP and the top ones GLN, and the row turned by 180 degrees swaps
-# the lo phases.
+# switching quad, M3 M5 M6 M4 M4 M6 M5 M3 repeating in one row, so every
+# device has its centroid in the middle. Gate contacts alternate top and
+# bottom, which puts both lo phases on both sides.
 
 set quad_y 39.0
 set nodes {}
 set gates {}
 for {set k 0} {$k <= 40} {incr k} {
-    lappend nodes [lindex {DP FP DN FN} [expr {$k % 4}]]
+    lappend nodes [lindex {DP FP DN FN DP FN DN FP} [expr {$k % 8}]]
 }
 for {set i 0} {$i < 40} {incr i} {
-    lappend gates [lindex {GLP GLN GLP GLN} [expr {$i % 4}]]
+    lappend gates [lindex {GLP GLN GLP GLN GLN GLP GLN GLP} [expr {$i % 8}]]
 }
 fingers quad xquad sky130_fd_pr__nfet_01v8_lvt 2 0.15 0 $quad_y $nodes $gates
 dummy quad xquad_left sky130_fd_pr__nfet_01v8_lvt 2 0.15 -10.68 $quad_y 2 -11.9
@@ -407,23 +518,47 @@ hwire metal4 37.0 56.5 $quad_y 1.0
 pin LOP metal4 -56.5 [- $quad_y 0.5] -55.5 [+ $quad_y 0.5]
 pin LON metal4 55.5 [- $quad_y 0.5] 56.5 [+ $quad_y 0.5]
 
+# shields between each lo coupler and the dc block below it, metal3 and
+# metal4 over a substrate tap, tied to the side rail on their own
+set shield_y 27.25
+foreach side {-1 1} {
+    set inner [expr {$side * 10.2}]
+    set outer [expr {$side * 38.6}]
+    setbox $inner [- $shield_y 0.17] $outer [+ $shield_y 0.17]
+    sky130::subconn_draw
+    rect mcon [+ [min $inner $outer] 0.2] [- $shield_y 0.085] [- [max $inner $outer] 0.2] [+ $shield_y 0.085]
+    hwire metal1 $inner $outer $shield_y 0.4
+    rect via1 [+ [min $inner $outer] 0.2] [- $shield_y 0.13] [- [max $inner $outer] 0.2] [+ $shield_y 0.13]
+    rect via2 [+ [min $inner $outer] 0.2] [- $shield_y 0.14] [- [max $inner $outer] 0.2] [+ $shield_y 0.14]
+    rect via3 [+ [min $inner $outer] 0.2] [- $shield_y 0.16] [- [max $inner $outer] 0.2] [+ $shield_y 0.16]
+    foreach metal {metal2 metal3 metal4} {
+        hwire $metal $inner $outer $shield_y 0.6
+    }
+    hwire metal2 $outer [expr {$side * 55.5}] $shield_y 0.6
+}
+
+# vlo from both resistors up to one trunk above the quad, away from the rf
+# side
+set vlo_y 50.3
 lassign [res_stack 0 [+ $quad_y $lo_bias] 90 0.35 19 1 0 -1 4] x y
-vwire metal4 $x $y 47.0 0.5
-hwire metal4 $x 13.0 47.0 0.5
-vwire metal4 13.0 28.0 47.0 0.5
+hwire metal4 $x -13.0 $y 0.5
+vwire metal4 -13.0 $y $vlo_y 0.5
 lassign [res_stack 0 [- $quad_y $lo_bias] 90 0.35 19 1 0 1 4] x y
 hwire metal4 $x 13.0 $y 0.5
-hwire metal4 13.0 56.5 28.0 0.5
-pin VLO metal4 55.5 27.75 56.5 28.25
+vwire metal4 13.0 $y $vlo_y 0.5
+hwire metal4 -13.25 56.5 $vlo_y 0.5
+pin VLO metal4 55.5 [- $vlo_y 0.25] 56.5 [+ $vlo_y 0.25]
 
-# quad and its resistors to ground through the rf ring
+# quad ring and its resistor rings to the side rails, apart from the rf
+# ring
 
 foreach x {-7 7} {
-    vwire metal2 $x [+ $pair_y 2.2] [- $quad_y 2.2] 0.4
+    vwire metal2 $x [- $quad_y $lo_bias 0.94] [- $quad_y 2.2] 0.4
     vwire metal2 $x [+ $quad_y 2.2] [+ $quad_y $lo_bias 0.94] 0.4
-    foreach y [list [+ $pair_y 2.4] [- $quad_y 2.4] [+ $quad_y 2.4]] {
+    foreach y [list [- $quad_y 2.4] [+ $quad_y 2.4]] {
         stack $x $y 1 2
     }
+    hwire metal2 $x [expr {$x < 0 ? -55.5 : 55.5}] [- $quad_y 2.4] 0.4
     set across [lindex [res_ring 0.35 19 1] 0]
     foreach offset [list -$across $across] {
         stack $x [expr {$quad_y - $lo_bias + $offset}] 0 2
@@ -434,7 +569,9 @@ foreach x {-7 7} {
 # rf drains up to the quad sources, point-symmetric
 
 foreach x {-1 1} net {DP DN} {
-    vwire metal3 $x [- [tap_track pair,$net $x] 0.2] [+ [tap_track quad,$net $x] 0.2] 0.4
+    set low [tap_track pair,$net $x pair_drain]
+    set high [tap_track quad,$net $x pair_drain]
+    vstrap pair_drain 3 $x [- $low 0.2] [+ $high 0.2] 0.4
 }
 
 # cascodes M9 and M10 as ABBAABBAABBA, neighbouring units of one device
@@ -491,11 +628,6 @@ strip_tracks source [list VDD/top [list [+ $source_y 5.5] 1.5] SCP [list [+ $sou
     SCN [list [- $source_y 2.5] 0.4] VDD/bottom [list [- $source_y 5.5] 1.5]]
 gate_tracks source $source_y {VBP VCMFB} {VBP VCMFB}
 ring -44.1 [- $source_y 9.1] 44.1 [+ $source_y 9.1] n
-foreach y [list [+ $source_y 5.5] [- $source_y 5.5]] {
-    hwire metal2 -44.3 44.3 $y 1.5
-    stack -44.1 $y 1 2
-    stack 44.1 $y 1 2
-}
 
 # one well under both rows, the rings joined in metal1
 
@@ -509,8 +641,10 @@ foreach x {-20 -10 10 20} {
 # fold nodes from the quad up to the cascodes and the sources
 
 foreach x {-3 3} net {FP FN} {
-    tap_track cascode,$net $x
-    vwire metal3 $x [- [tap_track quad,$net $x] 0.2] [+ [tap_track source,$net $x] 0.2] 0.4
+    tap_track cascode,$net $x cascode
+    set low [tap_track quad,$net $x quad_drain]
+    set high [tap_track source,$net $x fold_source]
+    vstrap fold_source 3 $x [- $low 0.2] [+ $high 0.2] 0.4
 }
 foreach side {-1 1} net {FP FN} {
     cut 3 [expr {$side * 3}] 51.5
@@ -520,7 +654,7 @@ foreach side {-1 1} net {FP FN} {
 
 # bias inputs out of the top edge
 
-foreach row {source source cascode} net {VBP VCMFB VCAS} x {-30 -4 24} {
+foreach row {source source cascode} net {VBP VCMFB VCAS} x {-30 -5.5 24} {
     vwire metal3 $x [lindex [riser $row $net $x] 1] 121.0 0.4
     pin $net metal3 [- $x 0.2] 120.5 [+ $x 0.2] 121.0
 }
@@ -530,22 +664,26 @@ foreach row {source source cascode} net {VBP VCMFB VCAS} x {-30 -4 24} {
 set degeneration_y 110.7
 resistor xrdeg 1p41 0 $degeneration_y 0 6.1 2
 foreach k {0 1} net {SCP SCN} {
-    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k -1 3] x y
-    vwire metal3 $x [- [tap_track source,$net $x] 0.2] $y 0.4
-    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k 1 4] x y
-    vwire metal4 $x $y 117.0 0.5
+    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k -1 3 cmfb] x y
+    vstrap cmfb 3 $x [- [tap_track source,$net $x cmfb] 0.2] $y 0.4
+    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k 1 4 cmfb] x y
+    vstrap cmfb 4 $x $y 117.0 0.5
 }
 set ring [expr {-[lindex [res_ring 1.41 6.1 2] 0]}]
 stack $ring $degeneration_y 0 2
 hwire metal2 -55.5 $ring $degeneration_y 0.38
 
-# supply
+# supply straps down to both vdd tracks of the source row; the n ring ties
+# to them at its top edge and carries no current
 
-hwire metal4 -45 45 117.5 2.0
+hstrap vdd_rail 4 -45 45 117.5 2.0
 pin VDD metal4 -1.0 116.5 1.0 118.5
 foreach x {-36 -12 12 36} {
     stack $x [+ $source_y 9.1] 0 4
-    vwire metal4 $x [+ $source_y 9.1] 117.0 1.0
+    vstrap vdd_strap 4 $x [- $source_y 5.5] 117.0 1.0
+    foreach y [list [+ $source_y 5.5] [- $source_y 5.5]] {
+        stack $x $y 2 4 vdd_strap g
+    }
 }
 
 # loads R3 R4 and sense resistors R5 R6, each pair between two dummies
@@ -571,16 +709,16 @@ foreach k {0 3} side {1 -1} {
 
 foreach side {-1 1} net {IFP IFN} k {1 2} {
     set x [lindex [res_end 0 $load_y 90 2.85 41.8 4 $k $side] 0]
-    set top [tap_track cascode,$net $x]
+    set top [tap_track cascode,$net $x cascode]
     lassign [res_stack 0 $sense_y 90 0.35 100 4 $k $side 3] far y
-    vwire metal3 $x [- $y 0.2] [+ $top 0.2] 0.4
+    vstrap load 3 $x [- $y 0.2] [+ $top 0.2] 0.4
     hwire metal3 $far $x $y 0.4
     hwire metal3 $far [expr {$side * 56.5}] $y 0.4
     pin $net metal3 [expr {$side * 56.5 - 0.5}] [- $y 0.2] [expr {$side * 56.5 + 0.5}] [+ $y 0.2]
-    res_stack 0 $load_y 90 2.85 41.8 4 $k $side 3
-    lassign [res_stack 0 $load_y 90 2.85 41.8 4 [- 3 $k] $side 2] x y
+    res_stack 0 $load_y 90 2.85 41.8 4 $k $side 3 load v
+    lassign [res_stack 0 $load_y 90 2.85 41.8 4 [- 3 $k] $side 2 load v] x y
     stack [expr {$side * $load_along}] $y 0 2
-    hwire metal2 $x [expr {$side * 55.5}] $y 0.38
+    hstrap load 2 $x [expr {$side * 55.5}] $y 0.38
 }
 
 foreach k {1 2} side {1 -1} {
@@ -599,4 +737,7 @@ foreach side {-1 1} {
 
 file mkdir build/layout
 gds write build/layout/mixer_core.gds
+set out [open build/layout/mixer_core.paths w]
+puts $out [join $paths \n]
+close $out
 quit -noprompt

@@ -10,11 +10,21 @@ C {opin.sym} 900 -340 0 0 {name=p3 lab=DP}
 C {opin.sym} 900 -310 0 0 {name=p4 lab=DN}
 C {ipin.sym} -400 -280 0 0 {name=p5 lab=IBRF}
 C {iopin.sym} -400 -250 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=5.73 L=0.51 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 0 0 0 {name=R1 W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=RFP}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=RFN}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {100 ohm differential match, widest drawn width, shortest body that passes DRC} -60 45 0 0 0.2 0.2 {}
+T {100 ohm match as three 300 ohm strips, so the body is 80 % of the value} -60 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -220 0 0 0 {name=R5 W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -220 -30 0 1 {name=l29 sig_type=std_logic lab=RFP}
+C {lab_pin.sym} -220 30 0 1 {name=l30 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} -240 0 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {second strip of the match} -280 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -440 0 0 0 {name=R6 W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -440 -30 0 1 {name=l32 sig_type=std_logic lab=RFP}
+C {lab_pin.sym} -440 30 0 1 {name=l33 sig_type=std_logic lab=RFN}
+C {lab_pin.sym} -460 0 0 0 {name=l34 sig_type=std_logic lab=VSS}
+T {third strip of the match} -500 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 0 0 0 {name=C1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 1 {name=l4 sig_type=std_logic lab=GP}
 C {lab_pin.sym} 220 30 0 1 {name=l5 sig_type=std_logic lab=RFP}
