@@ -238,3 +238,20 @@ slow the step leaves 13.4 mV of 63.2 mV after 40 ns, a time constant of
 25.8 ns against the 26.0 ns that the model bench fits. The copy of the output
 path without 2 pF across the outputs was dropped, because each LO-running
 copy costs about six CPU minutes a corner.
+
+LO shield beside the MIM caps
+-----------------------------
+
+The first shield between the LO couplers and the DC blocks was drawn in the
+2 µm gap that the first layout left between them. KLayout and Magic reported
+capm.11: the kit requires 1.34 µm between a MIM cap and unrelated metal3, so a
+metal3 shield needs a gap of at least 3.3 µm. The DC blocks now sit 1.5 µm
+lower, which leaves a 3.5 µm gap with the shield in its middle, and the RF
+pins reach the bottom plates from below as before.
+
+Fold tap beside the VCMFB riser
+-------------------------------
+
+The via2 array that joins the FP riser to the source row's FP track is three
+cuts long and came within 0.12 µm of the VCMFB riser in metal3 (met3.2). The
+VCMFB riser now leaves the gate tracks at x = -5.5 µm instead of -4 µm.

@@ -17,22 +17,27 @@ plot: doc/mixer_core.png
 doc/mixer_core.png: build/layout/mixer_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
-# resistive extraction of the core in the gain case at typical, beside the
-# capacitance-only one, with the CMFB gate and the fold and IF nodes averaged
-# over the window; outside CI
+# resistive extraction of the core beside the capacitance-only one: the gain
+# case at its operating point (typical, LO and RF at rest), with the supply
+# current, the CMFB gate and the fold and IF nodes. The gain transient on the
+# resistive netlist does not finish within the bench's 30 minutes. Outside CI.
 RC_DIR := build/layout_rc
+RC_FIGURES := supply_ma:-1000*i(vdd) vcmfb_v:v(xdut.vcmfb) fp_v:v(xdut.fp) fn_v:v(xdut.fn) ifp_v:v(ifp) ifn_v:v(ifn)
 
 .PHONY: layout-rc
 
 layout-rc: build/layout/mixer_core.gds
 	@mkdir -p $(RC_DIR)
-	sed -e '/^meas tran supply_a/a meas tran vcmfb_v avg v(xdut.vcmfb) from=500n to=1u\nmeas tran fp_v avg v(xdut.fp) from=500n to=1u\nmeas tran fn_v avg v(xdut.fn) from=500n to=1u\nmeas tran ifp_v avg v(ifp) from=500n to=1u\nmeas tran ifn_v avg v(ifn) from=500n to=1u\necho "vcmfb_v = $$&vcmfb_v"\necho "fp_v = $$&fp_v"\necho "fn_v = $$&fn_v"\necho "ifp_v = $$&ifp_v"\necho "ifn_v = $$&ifn_v"' \
-		-e 's/^save v(rfp) v(rfn)/save v(xdut.vcmfb) v(xdut.fp) v(xdut.fn) v(rfp) v(rfn)/' \
-		benches/core_gain.sp > $(RC_DIR)/core_gain_fold.sp
+	sed '/^\.control/,$$d' benches/core_gain.sp > $(RC_DIR)/core_gain_op.sp
+	printf '%s\n' .control 'set num_threads=1' op \
+		$(foreach figure,$(RC_FIGURES),'let $(firstword $(subst :, ,$(figure))) = $(lastword $(subst :, ,$(figure)))' \
+		'echo "$(firstword $(subst :, ,$(figure))) = $$&$(firstword $(subst :, ,$(figure)))"') \
+		.endc .end >> $(RC_DIR)/core_gain_op.sp
 	for parasitics in c rc; do \
-		sed -e 's|^deck = "benches/core_gain.sp"|deck = "$(RC_DIR)/core_gain_fold.sp"|' \
+		sed -e 's|^deck = "benches/core_gain.sp"|deck = "$(RC_DIR)/core_gain_op.sp"|' \
+			-e '/^post = "tclsh measure\/gain_post.tcl"/d' \
 			-e "s|^schematic = \"build/netlist/{cell}.spice\"|&\nparasitics = \"$$parasitics\"|" \
 			signoff/mixer_core.toml > $(RC_DIR)/mixer_core_$$parasitics.toml; \
-		signoff sim $(RC_DIR)/mixer_core_$$parasitics.toml core_gain --corner typical \
+		signoff sim -j 1 $(RC_DIR)/mixer_core_$$parasitics.toml core_gain --corner typical \
 			| tee $(RC_DIR)/core_gain_$$parasitics.log; \
 	done
