@@ -169,8 +169,9 @@ found in its box, a strap by its narrowest width, and the cut clusters found
 within 0.8 µm of either end of a strap are judged against the strap's
 current as well, so an array that is drawn as one cut at the end of a riser
 fails even when the script no longer lists it. The check fails when the GDS,
-the list or the table cannot be read, or when a listed array or strap has no
-cut or metal. It covers the paths in the list. The per-finger tracks of the
+the list or the table cannot be read, when a listed array or strap has no
+cut or metal, or, under the sign-off, when the netlist that the sign-off
+simulates holds no subcircuit of the GDS's top cell. It covers the paths in the list. The per-finger tracks of the
 rows are not listed, because each of their cuts carries the current of one or
 two fingers (0.1 mA or less). The worst figure is 0.75 (the current_density
 bench of signoff/mixer_core.toml, bound 1.0 by the row of the same name), at
@@ -181,8 +182,9 @@ layout, which drew every via as one cut, gives 1.86 for the pair's sources
 nodes' taps on the source row.
 
 The planted fault fold_tap_single_cut draws the fold nodes' taps on the source
-row as single via2 cuts again, which reads 1.50 (the patch applied to a copy
-of the project, `make layout`, and the check run there).
+row as single via2 cuts again, which reads 1.50 and misses the row
+(`signoff sim signoff/mixer_core.toml current_density` in a copy of the
+project with the patch applied and `make layout` run).
 
 Grounds and supply
 ------------------

@@ -1,4 +1,5 @@
 import math
+import os
 import re
 import sys
 
@@ -126,6 +127,16 @@ def main():
     top = layout.top_cell()
     if top is None:
         fail(f"{gds} has no top cell")
+
+    # under the sign-off, the netlist it simulates must be this cell's
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if netlist is not None:
+        try:
+            text = open(netlist).read()
+        except OSError as error:
+            fail(f"cannot read {netlist}: {error}")
+        if not re.search(rf"^\.subckt\s+{re.escape(top.name)}\s", text, re.M | re.I):
+            fail(f"{netlist} holds no subcircuit {top.name}")
     dbu = layout.dbu
     cuts = {level: region(layout, top, layer) for level, layer in CUT_LAYER.items()}
     metals = {level: region(layout, top, layer) for level, layer in METAL_LAYER.items()}
