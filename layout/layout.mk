@@ -27,3 +27,28 @@ plot: doc/mixer_core.png
 
 doc/mixer_core.png: build/layout/mixer_core.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# resistive extraction of the core beside the capacitance-only one: the gain
+# case at its operating point (typical, LO and RF at rest), with the supply
+# current, the CMFB gate and the fold and IF nodes. The gain transient on the
+# resistive netlist does not finish within the bench's 30 minutes. Outside CI.
+RC_DIR := build/layout_rc
+RC_FIGURES := supply_ma:-1000*i(vdd) vcmfb_v:v(xdut.vcmfb) fp_v:v(xdut.fp) fn_v:v(xdut.fn) ifp_v:v(ifp) ifn_v:v(ifn)
+
+.PHONY: layout-rc
+
+layout-rc: build/layout/mixer_core.gds
+	@mkdir -p $(RC_DIR)
+	sed '/^\.control/,$$d' benches/core_gain.sp > $(RC_DIR)/core_gain_op.sp
+	printf '%s\n' .control 'set num_threads=1' op \
+		$(foreach figure,$(RC_FIGURES),'let $(firstword $(subst :, ,$(figure))) = $(lastword $(subst :, ,$(figure)))' \
+		'echo "$(firstword $(subst :, ,$(figure))) = $$&$(firstword $(subst :, ,$(figure)))"') \
+		.endc .end >> $(RC_DIR)/core_gain_op.sp
+	for parasitics in c rc; do \
+		sed -e 's|^deck = "benches/core_gain.sp"|deck = "$(RC_DIR)/core_gain_op.sp"|' \
+			-e '/^post = "tclsh measure\/gain_post.tcl"/d' \
+			-e "s|^schematic = \"build/netlist/{cell}.spice\"|&\nparasitics = \"$$parasitics\"|" \
+			signoff/mixer_core.toml > $(RC_DIR)/mixer_core_$$parasitics.toml; \
+		signoff sim -j 1 $(RC_DIR)/mixer_core_$$parasitics.toml core_gain --corner typical \
+			| tee $(RC_DIR)/core_gain_$$parasitics.log; \
+	done
