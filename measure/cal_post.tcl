@@ -4,4 +4,5 @@ mixer::run {
     set data [mixer::bench_raw cal.raw]
     mixer::print [mixer::calibration $data]
     mixer::print [dict create decision_error_mv [mixer::decision_error $data]]
+    mixer::print [mixer::kick $data]
 }

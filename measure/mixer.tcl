@@ -151,6 +151,115 @@ proc mixer::decision_error {data {dec v(xdut.dec)} {enable v(xdut.cmp_en)}} {
     return $worst
 }
 
+# gated comparator evaluations as {rise fall taken}; a decision is taken when
+# the trim code or DONE changes at the falling edge after it, and the search
+# drops the decisions of its settling cycles
+proc mixer::evaluations {data {enable v(xdut.cmp_en)}} {
+    set time [raw::vector $data time]
+    set clock [raw::vector $data v(clk)]
+    set enabled [raw::vector $data $enable]
+    set supply [lindex [raw::vector $data v(vdd)] end]
+    set half [expr {$supply / 2.0}]
+    set outputs {}
+    foreach name {v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)} {
+        lappend outputs [raw::vector $data $name]
+    }
+
+    set inverted {}
+    foreach value $clock {
+        lappend inverted [expr {-$value}]
+    }
+    set falls [signal::rising $time $inverted [expr {-$half}]]
+
+    set result {}
+    foreach edge [signal::rising $time $clock $half] {
+        if {[signal::at $time $enabled $edge] < $half} {
+            continue
+        }
+        set fall ""
+        foreach candidate $falls {
+            if {$candidate > $edge} {
+                set fall $candidate
+                break
+            }
+        }
+        if {$fall eq ""} {
+            return -code error "no falling CLK edge after the evaluation at [format %.1f [expr {1e9 * $edge}]] ns"
+        }
+        set taken 0
+        foreach output $outputs {
+            set before [expr {[signal::at $time $output [expr {$fall - 2e-9}]] > $half}]
+            set after [expr {[signal::at $time $output [expr {min($fall + 5e-9, [lindex $time end])}]] > $half}]
+            if {$before != $after} {
+                set taken 1
+            }
+        }
+        lappend result [list $edge $fall $taken]
+    }
+    if {[llength $result] == 0} {
+        return -code error "the comparator never evaluated, CMP_EN is low at every CLK edge"
+    }
+    return $result
+}
+
+# comparator kickback on the IF outputs, in mV: the largest common-mode
+# excursion within 10 ns of every gated CLK edge, the largest differential
+# excursion within 10 ns of a taken evaluation, and the least common mode in
+# the 5 ns after a gated rising edge, in V. Each excursion is taken from the
+# mean of the 4 ns before the edge; the differential one also removes the
+# slope of the 10 ns before it, which is what the DAC settling leaves.
+proc mixer::kick {data} {
+    set time [raw::vector $data time]
+    set positive [raw::vector $data v(ifp)]
+    set negative [raw::vector $data v(ifn)]
+    set common {}
+    foreach p $positive n $negative {
+        lappend common [expr {($p + $n) / 2.0}]
+    }
+    set input [signal::difference $positive $negative]
+    set stop [lindex $time end]
+
+    set common_peak 0.0
+    set differential_peak 0.0
+    set decision_cm ""
+    foreach evaluation [evaluations $data] {
+        lassign $evaluation rise fall taken
+        foreach edge [list $rise $fall] {
+            if {$edge + 10e-9 > $stop} {
+                return -code error "the run stops within 10 ns of the CLK edge at [format %.1f [expr {1e9 * $edge}]] ns"
+            }
+            set reference [signal::mean $time $common [expr {$edge - 5e-9}] [expr {$edge - 1e-9}]]
+            foreach t $time v $common {
+                if {$t >= $edge && $t <= $edge + 10e-9} {
+                    set common_peak [expr {max($common_peak, abs($v - $reference))}]
+                }
+            }
+        }
+
+        set lowest [signal::minimum $time $common $rise [expr {$rise + 5e-9}]]
+        if {$decision_cm eq "" || $lowest < $decision_cm} {
+            set decision_cm $lowest
+        }
+
+        if {!$taken} {
+            continue
+        }
+        set late [signal::mean $time $input [expr {$rise - 5e-9}] [expr {$rise - 1e-9}]]
+        set early [signal::mean $time $input [expr {$rise - 10e-9}] [expr {$rise - 6e-9}]]
+        set slope [expr {($late - $early) / 5e-9}]
+        foreach t $time v $input {
+            if {$t >= $rise && $t <= $rise + 10e-9} {
+                set expected [expr {$late + $slope * ($t - $rise + 3e-9)}]
+                set differential_peak [expr {max($differential_peak, abs($v - $expected))}]
+            }
+        }
+    }
+    return [dict create \
+        kick_cm_mv [expr {1000.0 * $common_peak}] \
+        kick_diff_mv [expr {1000.0 * $differential_peak}] \
+        decision_cm_v $decision_cm]
+}
+
 proc mixer::print {figures} {
     dict for {name value} $figures {
         puts "$name = $value"

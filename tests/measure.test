@@ -114,6 +114,50 @@ test decisions-6 {a raw file without DEC fails} -body {
     mixer::decision_error [raw::read $path]
 } -returnCodes error -match glob -result {no vector v(xdut.dec)*}
 
+# comparator kickback
+cases::kick [file join $work kick.raw] {{-46 30 1.5 1} {-46 30 -0.4 0} {-46 30 1.5 1}}
+cases::kick [file join $work kick_large_first.raw] {{-35 10 -2.5 1} {-20 10 1 1}}
+cases::kick [file join $work kick_large_last.raw] {{-20 10 1 1} {-35 10 -2.5 1}}
+cases::kick [file join $work kick_falling.raw] {{-5 12 0 1} {-5 8 0 1}}
+cases::kick [file join $work kick_dropped.raw] {{-5 5 0.5 1} {-5 5 6 0} {-5 5 0.5 1}}
+cases::kick [file join $work kick_drifting.raw] {{0 0 0 1} {0 0 0 1}} 0.1
+cases::kick [file join $work kick_cut.raw] {{-46 30 1.5 1}} 0.0 265e-9
+cases::kick [file join $work kick_disabled.raw] {}
+
+test kick-1 {46 mV on both outputs reads 46 mV common mode, and 1.5 mV across them reads 1.5 mV} -body {
+    set figures [mixer::kick [raw::read [file join $work kick.raw]]]
+    list [near [dict get $figures kick_cm_mv] 46.0 0.01] [near [dict get $figures kick_diff_mv] 1.5 0.01] \
+        [near [dict get $figures decision_cm_v] 0.854 1e-4]
+} -result {1 1 1}
+
+test kick-2 {the larger kick is found in either order, and a negative one reads as its size} -body {
+    set first [mixer::kick [raw::read [file join $work kick_large_first.raw]]]
+    set last [mixer::kick [raw::read [file join $work kick_large_last.raw]]]
+    list [near [dict get $first kick_cm_mv] 35.0 0.01] [near [dict get $last kick_cm_mv] 35.0 0.01] \
+        [near [dict get $first kick_diff_mv] 2.5 0.01] [near [dict get $last kick_diff_mv] 2.5 0.01]
+} -result {1 1 1 1}
+
+test kick-3 {a kick at the falling edge counts, and the decision common mode is taken after the rising edge} -body {
+    set figures [mixer::kick [raw::read [file join $work kick_falling.raw]]]
+    list [near [dict get $figures kick_cm_mv] 12.0 0.01] [near [dict get $figures decision_cm_v] 0.895 1e-4]
+} -result {1 1}
+
+test kick-4 {a differential kick in a settling cycle is not counted} -body {
+    near [dict get [mixer::kick [raw::read [file join $work kick_dropped.raw]]] kick_diff_mv] 0.5 0.01
+} -result 1
+
+test kick-5 {an input still settling by 0.1 mV/ns reads no differential kick} -body {
+    expr {[dict get [mixer::kick [raw::read [file join $work kick_drifting.raw]]] kick_diff_mv] < 0.01}
+} -result 1
+
+test kick-6 {a run that stops within 10 ns of a CLK edge fails} -body {
+    mixer::kick [raw::read [file join $work kick_cut.raw]]
+} -returnCodes error -match glob -result {*within 10 ns*}
+
+test kick-7 {a comparator that never evaluates fails} -body {
+    mixer::kick [raw::read [file join $work kick_disabled.raw]]
+} -returnCodes error -match glob -result {*never evaluated*}
+
 # bad input
 cases::garbled [file join $work garbled.raw]
 cases::truncated [file join $work truncated.raw]

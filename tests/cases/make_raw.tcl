@@ -116,6 +116,54 @@ proc cases::decisions {path evaluations} {
         [list cases::decision_sample $evaluations]
 }
 
+# comparator kickback: one entry {cm_rise_mv cm_fall_mv diff_mv taken} per
+# evaluation on the CLK rising edges from 200 ns, each kick a 3 ns pulse
+# after its edge. The input settles as 8 mV + slope (mV/ns) times the time
+# since the last falling edge, and the code counts up at the falling edge
+# after each taken evaluation
+proc cases::kick_sample {evaluations slope t} {
+    set supply 1.8
+    set phase [expr {fmod($t, 100e-9)}]
+    set clk [expr {($t >= 100e-9 && $phase < 60e-9) ? $supply : 0.0}]
+
+    set last [expr {[llength $evaluations] - 1}]
+    set cycle [expr {int(floor($t / 100e-9)) - 2}]
+    set common 0.9
+    set differential [expr {8e-3 + 1e-3 * $slope * 1e9 * fmod($t + 40e-9, 100e-9)}]
+    if {$cycle >= 0 && $cycle <= $last} {
+        lassign [lindex $evaluations $cycle] rise_mv fall_mv diff_mv
+        if {$phase < 3e-9} {
+            set common [expr {$common + 1e-3 * $rise_mv}]
+            set differential [expr {$differential + 1e-3 * $diff_mv}]
+        } elseif {$phase >= 60e-9 && $phase < 63e-9} {
+            set common [expr {$common + 1e-3 * $fall_mv}]
+        }
+    }
+
+    set code 0
+    set steps [expr {int(floor(($t - 60e-9) / 100e-9)) - 2}]
+    for {set k 0} {$k <= min($steps, $last)} {incr k} {
+        if {[lindex $evaluations $k 3]} {
+            incr code
+        }
+    }
+    set enable [expr {$t >= 160e-9 && $t < ($last + 2) * 100e-9 + 60e-9 ? $supply : 0.0}]
+    set values [list [expr {$common + $differential / 2}] [expr {$common - $differential / 2}] $supply $clk]
+    foreach bit {5 4 3 2 1 0} {
+        lappend values [expr {(($code >> $bit) & 1) ? $supply : 0.0}]
+    }
+    lappend values 0.0 $enable
+    return $values
+}
+
+proc cases::kick {path evaluations {slope 0.0} {stop ""}} {
+    if {$stop eq ""} {
+        set stop [expr {([llength $evaluations] + 3) * 100e-9}]
+    }
+    write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)
+        v(xdut.cmp_en)} 0.1e-9 $stop [list cases::kick_sample $evaluations $slope]
+}
+
 # a transient whose second point holds letters in a number
 proc cases::garbled {path} {
     set channel [open $path w]
