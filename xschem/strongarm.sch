@@ -417,3 +417,39 @@ C {lab_pin.sym} 2080 -150 0 0 {name=l178 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 2120 -120 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -150 0 1 {name=l180 sig_type=std_logic lab=VSS}
 T {taper x2, drives the output net} 2040 -110 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M46 W=18 L=2 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 270 0 1 {name=l181 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} -20 300 0 0 {name=l182 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 20 330 0 1 {name=l183 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 20 300 0 1 {name=l184 sig_type=std_logic lab=VSS}
+T {copy of M1 on CLKD, returns the channel charge M1 takes} -60 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=M47 W=18 L=2 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 270 0 1 {name=l185 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 280 300 0 0 {name=l186 sig_type=std_logic lab=INN}
+C {lab_pin.sym} 320 330 0 1 {name=l187 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} 320 300 0 1 {name=l188 sig_type=std_logic lab=VSS}
+T {matched to M46} 240 340 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} -400 0 0 0 {name=M48 W=3 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 -30 0 1 {name=l189 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -420 0 0 0 {name=l190 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} -380 30 0 1 {name=l191 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} -380 0 0 1 {name=l192 sig_type=std_logic lab=VDD}
+T {edge set to follow the pair} -460 40 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -400 150 0 0 {name=M49 W=1.5 L=0.15 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -380 120 0 1 {name=l193 sig_type=std_logic lab=CLKD}
+C {lab_pin.sym} -420 150 0 0 {name=l194 sig_type=std_logic lab=CLKB}
+C {lab_pin.sym} -380 180 0 1 {name=l195 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -380 150 0 1 {name=l196 sig_type=std_logic lab=VSS}
+T {edge set to follow the pair} -460 190 0 0 0.15 0.15 {}
