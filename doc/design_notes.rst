@@ -238,3 +238,22 @@ slow the step leaves 13.4 mV of 63.2 mV after 40 ns, a time constant of
 25.8 ns against the 26.0 ns that the model bench fits. The copy of the output
 path without 2 pF across the outputs was dropped, because each LO-running
 copy costs about six CPU minutes a corner.
+
+Comparator kickback on the IF outputs
+-------------------------------------
+
+The cal bench showed the IF common mode falling by 49 mV at each gated rising
+CLK edge and rising by 44 mV at each falling edge (`signoff sim
+signoff/cismix.toml cal --corner typical --schematic --samples 16 --seed 2`).
+The cause is the channel charge of the 36 µm² input pair of strongarm. In
+reset the pair pulls TAIL up to about VCM - Vth and carries almost no
+channel, and when the tail switch closes the pair ends in triode with its
+full channel, whose charge comes from the 2 pF loads of the IF outputs. A
+copy of each input device (M46, M47) now has its source and drain on CLKD,
+which rises with the internal clock, so it gives back about the charge that
+the pair takes. Its driver (M48, M49, 3 µm and 1.5 µm wide) is sized so that
+the two charges move at about the same rate. In strongarm alone, fed through
+5 kΩ into 2 pF at typical, a driver of 8 µm and 4 µm left a peak of +30 mV,
+and one of 1 µm and 0.5 µm a peak of -24 mV. The cal run above now gives a
+common-mode kick of 17.2 mV to 17.8 mV and a common mode at the decision of
+0.872 V to 0.880 V, against 0.840 V to 0.848 V before.

@@ -202,12 +202,10 @@ proc mixer::evaluations {data {enable v(xdut.cmp_en)}} {
     return $result
 }
 
-# comparator kickback on the IF outputs, in mV: the largest common-mode
-# excursion within 10 ns of every gated CLK edge, the largest differential
-# excursion within 10 ns of a taken evaluation, and the least common mode in
-# the 5 ns after a gated rising edge, in V. Each excursion is taken from the
-# mean of the 4 ns before the edge; the differential one also removes the
-# slope of the 10 ns before it, which is what the DAC settling leaves.
+# kick peaks within 10 ns of each gated CLK edge (mV), and the least common
+# mode while the latch resolves (V). The differential peak is read at taken
+# decisions only, against the slope before the edge, because the DAC output
+# is still settling there.
 proc mixer::kick {data} {
     set time [raw::vector $data time]
     set positive [raw::vector $data v(ifp)]
