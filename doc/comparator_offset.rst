@@ -173,7 +173,7 @@ other leaves as schematics. Before the change it was not run.
    * - typical, schematic, after
      - 17.2 to 17.8
      - 2.02 to 2.52
-     - 0.872 to 0.880
+     - 0.871 to 0.880
    * - typical, extracted core, after
      - 16.5 to 17.7
      - 2.01 to 2.63

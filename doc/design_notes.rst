@@ -256,4 +256,4 @@ the two charges move at about the same rate. In strongarm alone, fed through
 5 kΩ into 2 pF at typical, a driver of 8 µm and 4 µm left a peak of +30 mV,
 and one of 1 µm and 0.5 µm a peak of -24 mV. The cal run above now gives a
 common-mode kick of 17.2 mV to 17.8 mV and a common mode at the decision of
-0.872 V to 0.880 V, against 0.840 V to 0.848 V before.
+0.871 V to 0.880 V, against 0.840 V to 0.848 V before.
