@@ -280,3 +280,16 @@ the two charges move at about the same rate. In strongarm alone, fed through
 and one of 1 µm and 0.5 µm a peak of -24 mV. The cal run above now gives a
 common-mode kick of 17.2 mV to 17.8 mV and a common mode at the decision of
 0.871 V to 0.880 V, against 0.840 V to 0.848 V before.
+
+Logic bench parameters left stale by the comparator's charge return
+-------------------------------------------------------------------
+
+M46 and M47 of strongarm add about 0.3 pF of gate capacitance to each IF
+output, which lengthens the IF pole at slow from 26.0 ns to 27.1 ns. The
+model bench at slow then read logic_parameters_error_pct = 4.141 against the
+committed model/parameters/slow.svh, and the row logic_parameters missed
+(`make model-parameters`, schematic). The copy was refitted with the same
+target. On the new parameters the logic bench still has no failure, with a
+worst residual of 2.196 mV against its bound of 2.23 mV (`tclsh
+rtl/logic.tcl logic`), so the search keeps 0.03 mV of margin at slow. The
+dac_step bench carries no comparator and does not see the added load.

@@ -20,7 +20,10 @@ rtl/sar_cal_bench.sv connects sar_cal to cismix_model with the parameters of
 model/parameters/slow.svh, because the slow corner has the longest output
 pole and the largest LSB. These parameters were fitted by the model bench at
 the slow corner (`make model-parameters`): LSB 4.07 mV, half-LSB step
--2.04 mV, output pole 26.0 ns. The model steps every 500 ps, 1/52 of the pole. RF and LO are zero.
+-2.04 mV, output pole 27.1 ns. The pole was 26.0 ns until the comparator's
+charge-return devices (M46 and M47 of strongarm) added about 0.3 pF of gate
+capacitance to each IF output. The model steps every 500 ps, 1/54 of the
+pole. RF and LO are zero.
 CLK is 10 MHz and its edges fall half a model step after the model's
 updates. RST_N changes 20 ns or 80 ns after a rising CLK edge, never on a
 clock edge, except in three searches released 1 ns after a rising edge at
@@ -167,7 +170,7 @@ following:
      - 83981
      - 3
      - 15.59
-     - 2.173
+     - 2.196
      - 0
 
 The longest search is counted from the release of RST_N, which falls
