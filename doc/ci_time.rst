@@ -1,105 +1,61 @@
 CI time
 =======
 
-`make test` runs two sign-off configurations. signoff/cismix.toml runs the
-benches of the whole mixer with the core from its extracted layout at three
-corners. The gain, s11, cmfb and startup rows run each corner at -40 °C and
-85 °C, the gain_typical and power rows add the typical corner at 27 °C, the
-calibration rows run 10 mismatch samples at each corner, and dac_step and the
-model bench run once at each corner. The logic bench, the reset test and the
-OpenROAD flow run once. The planted faults rerun gain_typical, half_step
-(dac_step at each corner), logic_bench and logic_reset. Then
-signoff/mixer_core.toml runs DRC, LVS and core_gain, the gain case at three
-corners and both temperature ends, and its planted fault reruns LVS. Every
-ngspice run uses one thread.
-
-Measured CPU time
------------------
-
-Each figure is the user CPU time of one ngspice run of the deck that
-`signoff sim` wrote, rerun alone on this machine (8 cores).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - Core
-     - CPU time
-   * - gain, typical corner (1 µs transient)
-     - schematic
-     - 97 s
-   * - core_gain, typical corner at 85 °C (1 µs transient)
-     - extracted
-     - 284 s
-   * - cal, slow corner, sample 1 (1.7 µs transient, d_cosim, Gear)
-     - extracted
-     - 305 s
-   * - model bench, one corner (block benches, model in Icarus, 1 µs
-       transistor gain case)
-     - schematic
-     - about 180 s
-   * - logic bench (Icarus, 3974 searches)
-     - model
-     - 80 s
-   * - OpenROAD flow of sar_cal
-     - routed logic
-     - 52 s
-   * - cal, slow corner, sample 1 (trapezoidal)
-     - schematic
-     - 88 s
-   * - dac_step, slow corner (1.05 µs transient with the LO running)
-     - extracted
-     - 315 s
-   * - startup, cmfb, s11
-     - schematic
-     - 1 s to 3 s
-
-The extracted core has one transistor for each drawn finger (242 in all)
-against 13 multi-finger transistors in the schematic, which makes a transient run
-about three times as long.
-
-Projection
-----------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - Runs
-     - CPU time
-   * - cal
-     - 30
-     - 150 min
-   * - gain and core_gain
-     - 13
-     - 62 min
-   * - planted fault vbp_replica_half (gain at typical)
-     - 1
-     - 5 min
-   * - startup, cmfb, s11, dac_step
-     - 21
-     - 2 min
-
-The total is about 220 CPU minutes, so about 28 minutes of simulation on 8
-cores if every core stays busy, plus the Tcl post steps, the build, DRC and
-LVS.
+`make test` runs the Tcl tests and then the two sign-off configurations side
+by side, each into its own log. signoff/cismix.toml runs the benches of the
+whole mixer with the core from the project's merged extraction at three
+corners. The gain, s11, cmfb, cm_step and startup rows run each corner at
+-40 °C and 85 °C, the gain_typical and power rows add the typical corner at
+27 °C, the calibration rows run 10 mismatch samples at each corner, and
+dac_step, the noise bench and the model bench run once at each corner. The
+logic bench, the reset test and the OpenROAD flow run once. The planted
+faults rerun startup, half_step (dac_step at each corner), logic_bench and
+logic_reset. signoff/mixer_core.toml runs DRC, LVS, core_gain at three
+corners and both temperature ends and the current-density check, and its
+planted faults rerun LVS and the current-density check. Every ngspice run
+uses one thread.
 
 Measured CI
 -----------
 
-`bash .ci/run` on a fresh clone of commit 2e2ba3f with an empty HOME took
-58 min 45 s of wall time and 361.7 min of user CPU time on this machine, with
-no other job running. Within it the spec check of signoff/cismix.toml took
-2540 s, its four planted faults 592 s, and the spec check of
-signoff/mixer_core.toml about 6 minutes. DRC took 6 s and LVS 3 s. The
-calibration transient is 2.0 µs, because the 15-cycle search ends at
-1.76 µs, and dac_step runs the LO, which costs about 5 CPU minutes a corner
-in the spec check and again in the fault half_lsb_quarter. This is well over
-the 30 minutes that CI aims at. The 10 slow calibration samples are the
-longest runs and start last, so the spec check ends with fewer runs than
-cores for its last minutes.
+`bash .ci/run` on a fresh clone of commit ee94c92 with an empty HOME took
+20 min 32 s of wall time (1232 s) and 137.3 min of user CPU time (8236 s) on
+this machine (8 cores), with no other job running. Both configurations ended
+in SIGNOFF PASS. Within it the spec check of signoff/cismix.toml took 1049 s
+and its four planted faults 154 s, and the spec check of
+signoff/mixer_core.toml 237 s, DRC 8 s, LVS 2 s and its two faults 9 s, all
+while the first configuration ran. The run before this work, at commit
+2e2ba3f, took 58 min 45 s and 361.7 CPU minutes.
 
-Two earlier runs, for comparison: commit e001f21 (dac_step with the LO at
-rest) took 42 min 2 s and 275.4 CPU minutes, and commit 9a039ce (1.7 µs
-calibration transient, no model or logic) 49 min 32 s and 260.5 CPU minutes
-while another job of two ngspice runs at a time shared the machine.
+Levers
+------
+
+The levers were taken in the order below. The CPU times are of single
+ngspice runs of `signoff sim` on this machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever
+     - Measured effect
+   * - The core is simulated from the project's own extraction
+       (layout/extract.tcl and layout/merge_fingers.tcl), with each set of
+       fingers on the same terminals merged into one device with nf and the
+       total width, 17 devices in place of 242, signed off through the
+       `extracted` key
+     - gain at typical and 27 °C: 97 s against 224 s on the one-finger
+       extraction, with 19.700 dB against 19.699 dB, the same phase to 0.1°,
+       the same power and the same LO at the RF pins; cal at slow:
+       about 165 s a sample against 305 s
+   * - signoff/mixer_core.toml runs beside signoff/cismix.toml
+     - its 4 minutes of spec check and faults no longer add to the wall time
+   * - the fault vbp_replica_half is aimed at the startup row, which reads
+       827.6 mV of CM error at fast and -40 °C, instead of gain_typical
+     - six start-up runs of a few seconds each in place of a 97 s gain run
+   * - shorter time steps or settling times
+     - not taken, so no side-by-side check of codes, gain and phase margin
+       was needed
+
+The new benches add about 10 CPU minutes (cm_step, six runs of about 90 s)
+and a few seconds (noise, current density). The calibration runs are still
+the largest share, 30 samples of about 165 s.

@@ -163,9 +163,10 @@ row's bench runs them, at -40 °C and 85 °C as well. A row that names samples
 takes that statistic over 10 fixed-seed mismatch samples at each corner first.
 An empty cell is not recorded by the run.
 
-The view says what was simulated. Extracted means mixer_core from its
-extracted layout (capacitance only) with bias, cmfb_ota, trim_dac and
-strongarm from their schematics. Schematic means every analog cell from its
+The view says what was simulated. Extracted means mixer_core from the
+project's own extraction of its layout, capacitance only, with each device's
+fingers merged through nf and the total width, and bias, cmfb_ota, trim_dac
+and strongarm from their schematics. Layout means a check of the drawn GDS. Schematic means every analog cell from its
 schematic. Model means the real-number SystemVerilog model in Icarus, with
 parameters fitted from block benches of the schematic at the same corner.
 
@@ -177,20 +178,12 @@ parameters fitted from block benches of the schematic at the same corner.
      - Corners
    * - CI
      - `signoff run signoff/cismix.toml` and `signoff run
-       signoff/mixer_core.toml` in the CI run of a fresh clone, with the
-       figures given in README.md
-     - every corner; gain, S11, CMFB and start-up rows also at -40 °C and
-       85 °C; calibration rows 10 samples at each corner
-   * - short benches
-     - `signoff sim signoff/cismix.toml s11 cmfb startup dac_step` and
-       `signoff sim signoff/cismix.toml s11 cmfb startup --corner typical
-       --at temp=27`
-     - every corner at -40 °C and 85 °C, dac_step at each corner's own
-       temperature, and typical at 27 °C
-   * - model
-     - `signoff sim signoff/cismix.toml model --corner CORNER` for each
-       corner
-     - each corner at its own temperature
+       signoff/mixer_core.toml` in the CI run of a fresh clone at commit
+       ee94c92, read from their tables and run logs
+     - every corner; gain, core_gain, S11, CMFB, CM step and start-up rows
+       also at -40 °C and 85 °C; calibration rows 10 samples at each corner;
+       model, noise and dac_step at each corner's own temperature; the
+       logic, flow and current-density benches once
    * - gain curve
      - `signoff sim runs/gain_curve.toml gain_curve --corner typical`
        (`make plots`)
@@ -199,17 +192,10 @@ parameters fitted from block benches of the schematic at the same corner.
      - `make comparator-offset`, and `signoff sim runs/comparator.toml
        comparator_offset --corner fast` for the fast samples
      - every corner, 10 samples
-   * - flow
-     - `signoff sim signoff/cismix.toml logic_flow --corner typical`
-     - slow and fast Liberty corners of the flow
-   * - logic
-     - `signoff sim signoff/cismix.toml logic --corner typical` and the
-       same for logic_reset
-     - none, the logic bench runs the model with the slow corner's
-       parameters
 
-The short benches give the same worst figure at each corner as the CI run, to
-the digits that README.md prints.
+The comparator runs were made before the charge-return devices M46 and M47
+were added to strongarm and were not repeated. Rows with an empty Typ cell
+run only at -40 °C and 85 °C.
 
 .. list-table::
    :header-rows: 1
@@ -225,36 +211,36 @@ the digits that README.md prints.
      - Run
    * - conversion gain, RF at -30 dBm
      - 18.2
-     - 19.7
-     - 21.0
+     - 19.6
+     - 21.1
      - dB
      - ≥ 16 at typical, ≥ 12
      - extracted
      - CI
    * - conversion gain, RF at -30 dBm
-     - 17.94
-     - 19.79
-     - 21.21
+     - 17.91
+     - 19.76
+     - 21.17
      - dB
      -
      - model
-     - model
+     - CI
    * - model gain against the transistors, magnitude
-     - 0.184
-     - 0.184
+     - 0.185
+     - 0.185
      - 0.200
      - dB
      - ≤ 1
      - model, schematic
-     - model
+     - CI
    * - input 1 dB compression point
      - -11.23
-     - -8.77
+     - -8.76
      - -6.54
      - dBm
      - ≥ -15, stretch
      - model
-     - model
+     - CI
    * - input 1 dB compression point, from five RF powers
      -
      - -9.6
@@ -280,57 +266,89 @@ the digits that README.md prints.
      - extracted
      - CI
    * - supply power, each corner at 85 °C
-     - 2.63
+     - 2.65
      - 3.10
-     - 3.65
+     - 3.61
      - mW
      -
      - extracted
      - CI
    * - S11 at 2.45 GHz against 100 Ω
-     - -32.8
-     - -32.6
-     - -22.3
+     - -31.0
+     -
+     - -20.5
      - dB
      - ≤ -10
      - extracted
-     - short benches
+     - CI
+   * - LO at the RF pins into 100 Ω
+     - -142.5
+     - -140.9
+     - -139.3
+     - dBm
+     - ≤ -85
+     - extracted
+     - CI
+   * - noise figure, double sideband, estimate
+     - 16.88
+     - 18.62
+     - 19.98
+     - dB
+     - ≤ 21
+     - schematic
+     - CI
+   * - noise figure, single sideband, estimate
+     - 19.89
+     - 21.63
+     - 22.99
+     - dB
+     -
+     - schematic
+     - CI
    * - output common mode against 0.5·VDD, 2 µs after a supply ramp
-     - 2.4
-     - 4.8
-     - 6.7
+     - 3.1
+     -
+     - 6.4
      - mV
      - ≤ 20
      - extracted
-     - short benches
-   * - common-mode loop phase margin
-     - 58.4
-     - 64.0
-     - 78.6
+     - CI
+   * - common-mode loop phase margin, LO at rest
+     - 57.8
+     -
+     - 70.4
      - °
      - ≥ 45
      - extracted
-     - short benches
-   * - common-mode loop unity-gain frequency
-     - 1.14
-     - 2.61
-     - 3.75
+     - CI
+   * - common-mode loop unity-gain frequency, LO at rest
+     - 1.76
+     -
+     - 3.65
      - MHz
      -
      - extracted
-     - short benches
+     - CI
+   * - common-mode step undershoot, LO running
+     - 5.5
+     -
+     - 13.4
+     - %
+     - ≤ 20
+     - extracted
+     - CI
    * - offset after trim, worst of 10 samples
-     - 1.7
-     - 2.8
      - 3.5
+     - 3.5
+     - 3.9
      - mV
      - ≤ 15
      - extracted
      - CI
    * - offset before trim, sigma of 10 samples
-     - 17.2
-     - 19.9
-     - 22.2
+     - 14.8
+     - 17.5
+     - 19.4
      - mV
      - ≤ 40, stretch
      - extracted
@@ -344,45 +362,61 @@ the digits that README.md prints.
      - extracted
      - CI
    * - final trim code over 10 samples
-     - 26
+     - 22
      -
-     - 47
+     - 37
      -
      -
      - extracted
      - CI
    * - largest settled input decided wrongly, worst of 10 samples
-     - 0.62
-     - 0.78
-     - 1.39
+     - 1.53
+     - 1.62
+     - 2.27
      - mV
-     -
+     - ≤ 3.8
+     - extracted
+     - CI
+   * - IF common-mode kick at a gated CLK edge, worst of 10 samples
+     - 17.6
+     - 17.6
+     - 21.6
+     - mV
+     - ≤ 30
+     - extracted
+     - CI
+   * - IF differential kick after a decision, worst of 10 samples
+     - 2.33
+     - 2.34
+     - 3.13
+     - mV
+     - ≤ 4
      - extracted
      - CI
    * - trim step of one LSB at the IF outputs
-     - 3.38
-     - 3.79
+     - 3.42
+     - 3.80
      - 3.97
      - mV
      -
      - extracted
-     - short benches
+     - CI
    * - half-LSB step over the LSB step
-     - 0.4945
+     - 0.4955
      - 0.4996
-     - 0.4997
+     - 0.4999
      -
      - 0.4 to 0.6
      - extracted
-     - short benches
+     - CI
    * - residual of a 16-unit trim step after 140 ns
-     - 0.13
+     - 0.12
      - 0.17
-     - 0.26
+     - 0.27
      - mV
      - ≤ 1.8
      - extracted
-     - short benches
+     - CI
    * - comparator input offset, sigma of 10 samples
      - 0.95
      - 0.98
@@ -394,27 +428,35 @@ the digits that README.md prints.
    * - least Vsd - Vsat of a trim DAC unit
      - 0.22
      - 0.26
-     -
+     - 0.30
      - V
      - ≥ 0.05
      - extracted
      - CI
    * - OTA tail Vds - Vdsat
-     - 0.134
-     - 0.234
+     - 0.133
+     -
      - 0.332
      - V
      - ≥ 0.05
      - extracted
-     - short benches
-   * - OTA output from the nearer rail
-     - 0.58
-     - 0.70
-     - 0.86
+     - CI
+   * - OTA output from the nearer rail, LO at rest
+     - 0.52
+     -
+     - 0.89
      - V
      - ≥ 0.2
      - extracted
-     - short benches
+     - CI
+   * - OTA output from the nearer rail, LO running
+     - 0.34
+     - 0.56
+     - 0.75
+     - V
+     - ≥ 0.2
+     - extracted
+     - CI
    * - setup slack of sar_cal, 5 % derate
      - 7.260
      -
@@ -422,7 +464,7 @@ the digits that README.md prints.
      - ns
      - ≥ 0
      - routed
-     - flow
+     - CI
    * - hold slack of sar_cal, 5 % derate
      - 0.210
      -
@@ -430,7 +472,7 @@ the digits that README.md prints.
      - ns
      - ≥ 0
      - routed
-     - flow
+     - CI
    * - routing violations of sar_cal
      -
      - 0
@@ -438,7 +480,7 @@ the digits that README.md prints.
      -
      - 0
      - routed
-     - flow
+     - CI
    * - failures of the logic bench
      -
      - 0
@@ -446,7 +488,15 @@ the digits that README.md prints.
      -
      - 0
      - model
-     - logic
+     - CI
+   * - committed slow parameters against the fit at slow
+     -
+     -
+     - 0
+     - %
+     - ≤ 2
+     - model, schematic
+     - CI
    * - outputs unknown after reset
      -
      - 0
@@ -454,9 +504,17 @@ the digits that README.md prints.
      -
      - 0
      - RTL
-     - logic
+     - CI
+   * - current over capacity of a DC cut cluster or strap
+     -
+     - 0.75
+     -
+     -
+     - ≤ 1
+     - layout
+     - CI
 
-The gain at typical is 19.7 dB at 27 °C, 20.5 dB at -40 °C and 19.2 dB at
+The gain at typical is 19.6 dB at 27 °C, 20.5 dB at -40 °C and 19.1 dB at
 85 °C. The least gain is at the fast corner and 85 °C and the greatest at the
 slow corner and -40 °C. The limit of 16 dB holds at the typical corner and
 27 °C, and that of 12 dB at every corner and both temperature ends.
@@ -464,19 +522,49 @@ slow corner and -40 °C. The limit of 16 dB holds at the typical corner and
 The model gain, its difference from the transistors and the model's
 compression point come from the model bench, whose own transistor gain case
 runs on the schematic core with estimated wire loads. That transistor gain is
-19.61 dB at typical, 21.01 dB at slow and 18.13 dB at fast. The transistor
+19.58 dB at typical, 20.97 dB at slow and 18.10 dB at fast. The transistor
 compression point is interpolated linearly between the points at -10 dBm and
 -5 dBm of the gain curve, so it is coarse. The IF output pole is the model's
-fitted time constant of 23.8 ns from fold_out with the full IF load.
+fitted time constant from fold_out with the full IF load and the comparator,
+24.8 ns at typical, 27.1 ns at slow and 21.7 ns at fast. The comparator's
+charge-return devices M46 and M47 add about 0.3 pF of gate capacitance to
+each IF output, which is part of that load.
+
+The noise figure is an estimate in parts from .noise runs of the schematic
+core with its wire estimates, with the quad held in one LO phase, because
+ngspice has no periodic noise analysis (doc/noise.rst). At typical the IF
+noise of 75.8 nV/√Hz splits into 52.9 nV/√Hz after the quad, 49.1 nV/√Hz from
+rf_gm, 21.4 nV/√Hz from the switches and 9.0 nV/√Hz from the source. The
+fold sources M7 and M8 and the pair M1 and M2 give about 40 % of the noise
+power each. A seeded trrandom transient of one commutated path read 0.61 dB
+over the estimate (`make noise-check`, typical, run once).
+
+The LO at the RF pins is the LO tone across RFP and RFN from a DFT of the
+gain window, as power into 100 Ω. Figures near -140 dBm lie near the
+transient's numerical floor. Before the LO couplers were shielded from the
+DC blocks the drawn core gave -65.6 dBm at typical.
+
+The OTA output is read over the gain window with the LO at 0 dBm and at the
+end of a supply ramp with the LO at rest. The LO lowers it, to 0.34 V above
+VSS at slow and -40 °C against 0.52 V at rest. The common-mode step
+undershoot is read after a 10 µA step into each output with the LO running.
+In a two-pole loop it equals the closed loop's overshoot, which is 23 % at a
+45° phase margin.
+
+The comparator's kicks are read in every calibration sample. The
+common-mode kick is the largest IF common-mode step within 10 ns of a gated
+CLK edge, and the differential kick the largest IFP - IFN step within 10 ns
+of a decision that the search takes, with the DAC's settling removed
+(doc/comparator_offset.rst).
 
 The trim step is the IF output step of bit 0 in the dac_step bench, with the
-LO running and RF silent, so the trim range of 63 steps is about ±119 mV at
-typical, ±125 mV at slow and ±106 mV at fast. The model bench fits 3.87 mV,
+LO running and RF silent, so the trim range of 63 steps is about ±120 mV at
+typical, ±125 mV at slow and ±108 mV at fast. The model bench fits 3.87 mV,
 4.07 mV and 3.31 mV from its fold bench, which holds the quad in one LO
 phase. The slack of sar_cal comes from the
 routed layout with parasitics extracted by OpenRCX, at the ss -40 °C 1.60 V
-and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3974 searches
-with a worst in-range residual of 2.17 mV against its bound of 2.23 mV, and
+and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3981 searches
+with a worst in-range residual of 2.196 mV against its bound of 2.23 mV, and
 the reset test found no unknown output or register in its six cases.
 
 Calibration
@@ -627,18 +715,25 @@ Layout
    The drawn core, plotted from build/layout/mixer_core.gds by layout/plot.py
    (`make plot`).
 
-mixer_core is 114 µm by 121 µm. The RF pins, DC blocks and termination sit at
-the bottom edge, the quad above them between its LO couplers, then the sense
-and load resistors, and the PMOS rows at the top under the VDD rail. VSS runs
-along the bottom and both side edges, and every port is labelled on metal in
-the top cell. In the CI run of `signoff run signoff/mixer_core.toml` the core
-had no error in KLayout's DRC deck or in Magic's full rules, and its
-extraction matched the schematic in netgen.
+mixer_core is 113 µm by 121 µm. The RF pins, the termination and the VSS
+rail sit at the bottom edge, the pair between the DC blocks, a row of
+VSS-tied shields between the DC blocks and the LO couplers, the quad between
+its couplers in the common-centroid order M3 M5 M6 M4 M4 M6 M5 M3, then the
+sense and load resistors, and the PMOS rows at the top under the VDD rail.
+Every via array and strap on a DC path is sized from a current table at the
+fast corner and 85 °C, and the project's own current-density check reads
+0.75 of the kit's average DC limit at worst. The termination is three
+parallel strips whose body is 80 % of the 100 Ω. Every port is labelled on
+metal in the top cell. In the CI run of `signoff run signoff/mixer_core.toml`
+the core had no error in KLayout's DRC deck or in Magic's full rules, and
+both the sign-off's extraction and the project's merged one matched the
+schematic in netgen. doc/layout.rst describes the drawn core.
 
 Not characterised
 -----------------
 
-Noise figure, IIP2, IIP3 and LO-to-RF leakage were not simulated. The gain
+IIP2 and IIP3 were not simulated. The noise figure is an estimate, not a
+periodic noise analysis, and was made on the schematic core only. The gain
 has been simulated at the one RF, LO and IF frequency of the operating
 conditions only. The gain curve against RF power was run at the typical
 corner alone. sar_cal has no GDS, DRC,
@@ -650,4 +745,7 @@ Plots
 `make plots` runs the cal bench, the gain bench and the gain curve at the
 typical corner, two at a time, and writes calibration.png, if_spectrum.png
 and gain_curve.png into doc/ from the run folders under build/signoff/. The
+three plots and the figures read from them above were made before the
+layout repairs of the core and the comparator's charge return, on the
+sign-off's one-finger extraction, and were not remade. The
 plots need gnuplot with its pngcairo terminal (Debian's gnuplot-nox).

@@ -28,70 +28,100 @@ fold nodes until the IF offset is nulled.
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/cismix.toml`
-on a fresh clone of this repository (its spec/table.md and spec/values.csv),
-with the kit's models. The core (mixer_core) is simulated from its extracted
-layout, capacitance only, and bias, cmfb_ota, trim_dac and strongarm from
-their schematics. Each corner runs at its own temperature (typical 27 °C,
-slow -40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of
-these is given. Calibration figures are the worst of 10 fixed-seed mismatch
-samples at each corner.
+on a fresh clone of this repository at commit ee94c92 (its spec/table.md and
+the run logs), with the kit's models. The core (mixer_core) is simulated from
+the project's own extraction of its layout with the fingers merged,
+capacitance only, and bias, cmfb_ota, trim_dac and strongarm from their
+schematics. Each corner runs at its own temperature (typical 27 °C, slow
+-40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these is
+given. Calibration figures are the worst of 10 fixed-seed mismatch samples at
+each corner.
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.7 (19.2 at 85 °C) | 19.5 | 18.2 | gain |
+| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.6 (19.1 at 85 °C) | 19.5 | 18.2 | gain |
 | supply power (mW) | ≤ 10 | 3.04 | | | gain |
-| S11 at 2.45 GHz (dB) | ≤ -10 | -31.6 | -22.3 | -22.6 | s11 |
-| offset after trim, worst sample (mV) | ≤ 15 | 2.8 | 3.5 | 1.7 | cal |
+| S11 at 2.45 GHz (dB) | ≤ -10 | -30.4 | -22.2 | -20.5 | s11 |
+| LO at the RF pins into 100 Ω (dBm) | ≤ -85 | -140.0 | -139.3 | -140.2 | core_gain |
+| noise figure, double sideband, estimate (dB) | ≤ 21 | 18.6 | 16.9 | 20.0 | noise |
+| noise figure, single sideband, estimate (dB) | | 21.6 | 19.9 | 23.0 | noise |
+| offset after trim, worst sample (mV) | ≤ 15 | 3.5 | 3.6 | 3.9 | cal |
 | calibration cycles | ≤ 16 | 15 | 15 | 15 | cal |
-| trim code over the samples | | 26 to 46 | 27 to 47 | 26 to 45 | cal |
-| largest settled input decided wrongly (mV) | | 0.78 | 1.39 | 0.62 | cal |
-| offset before trim, sigma (mV) | ≤ 40, stretch | 19.9 | 22.2 | 17.2 | cal |
-| CM loop phase margin (°) | ≥ 45 | 63.1 | 69.7 | 58.4 | cmfb |
-| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 4.9 | 3.2 | 6.7 | startup |
-| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.500 | 0.500 | 0.494 | dac_step |
-| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.17 | 0.26 | 0.13 | dac_step |
+| trim code over the samples | | 23 to 37 | 22 to 37 | 23 to 36 | cal |
+| largest settled input decided wrongly (mV) | ≤ 3.8 | 1.62 | 1.53 | 2.27 | cal |
+| IF common-mode kick at a comparator clock edge (mV) | ≤ 30 | 17.6 | 18.7 | 21.6 | cal |
+| IF differential kick after a decision (mV) | ≤ 4 | 2.34 | 2.33 | 3.13 | cal |
+| offset before trim, sigma (mV) | ≤ 40, stretch | 17.5 | 19.4 | 14.8 | cal |
+| CM loop phase margin, LO at rest (°) | ≥ 45 | 62.0 | 67.2 | 57.8 | cmfb |
+| CM step undershoot, LO running (%) | ≤ 20 | 12.1 | 8.4 | 13.4 | cm_step |
+| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 4.9 | 3.6 | 6.4 | startup |
+| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.500 | 0.500 | 0.496 | dac_step |
+| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.17 | 0.27 | 0.12 | dac_step |
 | least Vsd - Vsat of a DAC unit (V) | ≥ 0.05 | 0.26 | 0.29 | 0.22 | gain |
 | OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.13 | 0.32 | cmfb |
-| OTA output from the nearer rail (V) | ≥ 0.2 | 0.64 | 0.58 | 0.73 | startup |
-| model gain against the transistors (dB) | ≤ 1 | 0.18 | 0.20 | 0.19 | model |
+| OTA output from the nearer rail, LO at rest (V) | ≥ 0.2 | 0.64 | 0.52 | 0.75 | startup |
+| OTA output from the nearer rail, LO running (V) | ≥ 0.2 | 0.48 | 0.34 | 0.60 | gain |
+| model gain against the transistors (dB) | ≤ 1 | 0.19 | 0.20 | 0.19 | model |
 | input 1 dB compression point, model (dBm) | ≥ -15, stretch | -8.8 | -11.2 | -6.5 | model |
 
 [doc/datasheet.rst](doc/datasheet.rst) gives these figures as minimum, typical
 and maximum, with the plots of the gain, the IF spectrum and the calibration.
 
-The limits of the five rows from the half-LSB step to the OTA output are the
-project's own, set in signoff/cismix.toml with their reasons. The calibration
-search takes DONE high at 1.76 µs in every sample, 15 CLK cycles after RST_N
-is released at 255 ns.
+The noise figures are estimates. ngspice has no periodic noise analysis, so
+the noise bench builds the figure in parts from .noise runs of the schematic
+core with its wire estimates, with the quad held in one LO phase
+(doc/noise.rst). The fold sources M7 and M8 and the pair M1 and M2 give about
+40 % of the noise power each. The LO at the RF pins comes from a DFT of the
+gain window in core_gain of signoff/mixer_core.toml. Figures this far down lie
+near the numerical floor of the transient, and the bound is -85 dBm.
+
+The limits of the LO at the RF pins, the noise figure, the wrong decisions,
+the two kicks, the CM step, the half-LSB step, the step residual and the DAC
+and OTA margins are the project's own, set in signoff/cismix.toml and
+signoff/mixer_core.toml with their reasons. The calibration search takes DONE
+high at 1.76 µs in every sample, 15 CLK cycles after RST_N is released at
+255 ns. Compared with the CI run before the layout repairs, the worst offset
+after trim rose from 2.8 mV to 3.5 mV at typical and from 1.7 mV to 3.9 mV at
+fast. The merged extraction gives each device one mismatch draw instead of
+one a finger, so the samples are new draws (the untrimmed sigma at slow moved
+from 22.2 mV to 19.4 mV), and the fast samples gave the same worst offset,
+3.91 mV, with the comparator as it was before its kick repair (`signoff sim
+signoff/cismix.toml cal --corner fast` on a copy with the earlier
+strongarm).
 
 The model rows compare the real-number model with its own transistor gain
 case on the schematic core, with estimated wire loads, at each corner's own
-temperature. There the transistors give 19.61 dB at typical, 21.01 dB at slow
-and 18.13 dB at fast, and the model 19.79 dB, 21.21 dB and 17.94 dB
+temperature. There the transistors give 19.58 dB at typical, 20.97 dB at slow
+and 18.10 dB at fast, and the model 19.76 dB, 21.17 dB and 17.91 dB
 (doc/model.rst). The logic rows of the same CI run are met as follows.
 
 | figure | limit | value | bench |
 |---|---|---|---|
-| failed checks of the logic bench (model, slow parameters) | 0 | 0 of 67763 | logic |
+| failed checks of the logic bench (model, slow parameters) | 0 | 0 of 83981 | logic |
+| committed slow parameters against the model bench's fit at slow (%) | ≤ 2 | 0 | model |
 | outputs and registers unknown after reset (Icarus) | 0 | 0 | logic_reset |
 | worst setup slack of sar_cal, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 7.26 | logic_flow |
 | worst hold slack of sar_cal (ns) | ≥ 0 | 0.21 | logic_flow |
 | violations after detailed routing | 0 | 0 | logic_flow |
 
-Five planted faults are caught by the faults checks: vbp_replica_half (bias)
-by gain_typical, half_lsb_quarter (trim_dac, which moves the model's half-LSB
-step from -1.94 mV to -0.87 mV at typical) by half_step, settling_one_short
-(sar_cal) by logic_bench and settling_reset_dropped (sar_cal) by
-logic_reset, and quad_lo_swapped (the drawn core) by LVS in
-signoff/mixer_core.toml. signoff/pending, the list of unmet rows and parts
-not yet built, is empty.
+Six planted faults are caught by the faults checks: vbp_replica_half (bias)
+by startup (827.6 mV of CM error at fast and -40 °C), half_lsb_quarter
+(trim_dac) by half_step (0.216 LSB at slow), settling_one_short (sar_cal) by
+logic_bench (1041 failures) and settling_reset_dropped (sar_cal) by
+logic_reset, all in signoff/cismix.toml, and in signoff/mixer_core.toml
+quad_lo_swapped (the drawn core) by LVS and fold_tap_single_cut (the fold
+taps on the source row drawn as single cuts) by current_density (1.5).
+signoff/pending, the list of unmet rows and parts not yet built, is empty.
 
 The core's own device margins need the schematic, because the extracted core
 renumbers its devices. `make margins` runs the gain case on the schematic at
 every corner and both temperature ends. The least Vds - Vdsat of M1 and M2
 over the LO period is 0.15 V and that of M7 and M9 is 0.145 V (M9 at slow,
-85 °C). The schematic gain is 19.3 dB at typical and 85 °C, against 19.2 dB
-extracted. doc/corner_crossings.rst gives these runs and the corner crossings.
+85 °C). The schematic gain was 19.3 dB at typical and 85 °C. These margins
+runs were made before the layout repairs and the comparator's charge return
+and were not repeated, and the CI run above gives 19.1 dB there with the
+merged extraction. doc/corner_crossings.rst gives these runs and the corner
+crossings.
 
 ## Layout
 
@@ -104,48 +134,75 @@ never committed. doc/mixer_core.png is a plot of it, written by layout/plot.py
 
 ![drawn core](doc/mixer_core.png)
 
-The RF pins, DC blocks and termination sit at the bottom edge with the pair
-between the DC blocks, the quad above them between its LO couplers (LOP on the
-left edge, LON on the right), then the sense and load resistors, and at the top
-the PMOS rows in one n-well under the VDD rail. The core is 114 µm by 121 µm
-(13 794 µm²). RF and LO run on metal4 to the bottom plates of the DC blocks
-and LO couplers, and the gates reach the top plates on metal3 and metal4.
-Every guard ring and substrate tap is tied to VSS, which runs along the bottom
-and both side edges, and every port is labelled on metal in the top cell.
+The RF pins, the termination and the VSS rail sit at the bottom edge, with
+the pair and its mirror between the DC blocks. A row of VSS-tied shields
+separates the DC blocks from the LO couplers, which sit either side of the
+quad. Above the quad come the sense and load resistors, the cascode row, the
+source row of M7, M8, M11 and M12 and, under the VDD rail at the top edge,
+the CMFB degeneration resistors. The core is 113 µm by 121 µm (13 794 µm²).
+Every guard ring and substrate tap is tied to VSS on its own, and every port
+is labelled on metal in the top cell. doc/layout.rst gives the port places,
+the current table and the runs behind the figures of this section.
 
 | devices | arrangement |
 |---|---|
-| M1, M2 | one row of 22 fingers as A BB AA … AA B, so that the row read from the other end swaps the two devices, with an all-VSS dummy device at each end. With 11 fingers each their centroids lie 0.05 µm apart. |
+| M1, M2 | one row of 22 fingers as A BB AA … AA B, so that the row read from the other end swaps the two devices, with an all-VSS dummy device at each end. With 11 fingers each their centroids lie 0.05 µm apart. Their sources run on their own metal2 trunks to the VSS rail. |
 | M3 of rf_gm | four fingers in the row below the pair, with a dummy finger at each end |
-| M3 to M6 of lo_quad | one row of 40 fingers as M3 M5 M6 M4 repeating, every GLP gate contact below the row and every GLN contact above it, and dummy devices at the ends. Turned by 180° the row swaps the LO phases, and the LO couplers sit point-symmetric about it. |
-| M7, M8 | ABBA units of two fingers in two halves of the row, with a dummy finger at each end |
+| M3 to M6 of lo_quad | one row of 40 fingers as M3 M5 M6 M4 M4 M6 M5 M3 repeated five times, with a dummy pair at each end. The gate contacts alternate between the top and the bottom of the row, so each LO phase is contacted on both sides. The four centroids coincide (-0.075 µm each, read from the extraction, where a finger's place is the corner of its gate). |
+| M7, M8 | ABBA units of two fingers in two halves of the row, with a dummy finger at each end, fed from VDD through four metal4 straps with via arrays |
 | M11, M12 | M11 M12 M12 M11 between the two halves |
 | M9, M10 | units of six fingers as ABBAABBAABBA, with a dummy device at each end |
+| R1 (termination) | three parallel strips of 5.73 µm by 4.0 µm, so that the body is 80 % of the 100 Ω |
 | R3, R4 and R5, R6 | each pair between two dummy bodies tied to VSS |
 
+Every via array and strap on a DC path is sized from a table of branch
+currents at the fast corner and 85 °C at the top of layout/mixer_core.tcl,
+with a margin of 1.5 over the kit's average DC limits at 90 °C. The sign-off
+checks no current density, so layout/current_density.py reads the built GDS
+and prints the worst ratio of a branch's current to the capacity of a cut
+cluster or strap on its path. It reads 0.75, at the quad end of a fold riser
+(bench current_density of signoff/mixer_core.toml, row current_density at
+most 1.0). A shield of metal1 to metal4 over a substrate tap between each LO
+coupler and its DC block, and VLO joined above the quad away from every RF
+net, leave no LO-to-RF coupling capacitance in the extraction.
+
+The benches simulate the core from the project's own extraction
+(build/layout/mixer_core_merged.spice, the `extracted` key): Magic extracts
+the flat layout with capacitance only (layout/extract.tcl), and
+layout/merge_fingers.tcl merges each set of fingers with the same terminals
+into one device with nf and the total width, never m, so that each device
+keeps its own mismatch draw. The 242 fingers become 17 devices, with every
+coupling capacitor kept, and the sign-off holds the result to LVS and to at
+least half of Magic's own capacitance. At typical the gain case reads
+19.700 dB on the merged netlist against 19.699 dB on the sign-off's
+one-finger extraction, with the same power and LO leakage, in 97 s of CPU
+time against 224 s (`signoff sim signoff/cismix.toml gain --corner typical`
+on each, before the layout repairs).
+
 signoff/mixer_core.toml (kind analog) requires zero DRC errors in KLayout's
-deck and in Magic's full rules, an LVS match in netgen, and the row core_gain:
-the conversion gain of the whole mixer with the extracted core
-(benches/core_gain.sp, the gain case of benches/gain.sp with mixer_core from
-the layout), at least 12 dB at every corner at -40 °C and 85 °C. Its planted
-fault quad_lo_swapped (tests/faults/quad_lo_swapped.patch) gives M6 the GLN
-phase, so that M5 and M6 both see GLN, and LVS catches it. In the CI run of
-`signoff run signoff/mixer_core.toml` on a fresh clone the configuration ended
-in SIGNOFF PASS with these figures (extracted core, capacitance only):
+deck and in Magic's full rules, an LVS match in netgen, and three rows. The
+locked row core_gain asks for a conversion gain of the whole mixer with the
+extracted core (benches/core_gain.sp, the gain case of benches/gain.sp with
+mixer_core from the layout) of at least 12 dB at every corner at -40 °C and
+85 °C. The project's own rows bound current_density at 1.0 and lo_at_rf at
+-85 dBm. Its planted faults are quad_lo_swapped
+(tests/faults/quad_lo_swapped.patch), which gives both fingers of M6 in every
+group of eight the GLN phase, and fold_tap_single_cut
+(tests/faults/fold_tap_single_cut.patch). In the CI run of `signoff run
+signoff/mixer_core.toml` on a fresh clone at commit ee94c92, beside that of
+signoff/cismix.toml, the configuration ended in SIGNOFF PASS with these
+figures (merged extraction, capacitance only) and a current-density ratio of
+0.75:
 
-| corner | gain at -40 °C (dB) | gain at 85 °C (dB) | power at 85 °C (mW) |
-|---|---|---|---|
-| typical | 20.5 | 19.2 | 3.10 |
-| slow | 21.0 | 19.5 | 2.63 |
-| fast | 19.6 | 18.2 | 3.65 |
+| corner | gain at -40 °C (dB) | gain at 85 °C (dB) | power at 85 °C (mW) | LO at RF, worst (dBm) |
+|---|---|---|---|---|
+| typical | 20.5 | 19.1 | 3.10 | -140.0 |
+| slow | 21.1 | 19.5 | 2.65 | -139.3 |
+| fast | 19.5 | 18.2 | 3.61 | -140.2 |
 
-At the typical corner and 85 °C the schematic, now without wire estimates,
-gives 19.3 dB (`signoff sim signoff/cismix.toml gain --corner typical --at
-temp=85`), so the drawn core costs about 0.1 dB. doc/design_notes.rst tells
-how the first layout lost 0.2 dB and what was changed.
-
-signoff/cismix.toml gives mixer_core its layout key, so every bench of that
-configuration, the calibration included, simulates the extracted core.
+signoff/cismix.toml gives mixer_core its layout key and the merged netlist as
+its `extracted` key, so every bench of that configuration, the calibration
+included, simulates the extracted core.
 
 ## Ports
 
@@ -186,7 +243,8 @@ Icarus Verilog, Magic 8.3, netgen and KLayout (which the sign-off runs for LVS
 and DRC), Yosys and OpenROAD with the OpenROAD flow scripts under `FLOW_HOME`,
 tclsh 8.6 with tcllib, GNU make and time, and the SKY130 kit under
 `PDK_ROOT`. The
-layout plot needs Python with the klayout module (`PYTHON_EXE`). The
+core's current-density check needs `python3` with KLayout's Python module,
+and the layout plot needs Python with the same module (`PYTHON_EXE`). The
 datasheet plots (`make plots`) need gnuplot with its pngcairo terminal
 (Debian's gnuplot-nox), which `.ci/run` installs. The sign-off is made by
 the `signoff` command installed on the machine. Its last line is the
@@ -196,7 +254,8 @@ failing item is listed in signoff/pending.
 | command | what it does |
 |---|---|
 | `make` | netlists the leaves, builds the search library and the core's GDS and runs every bench at the typical corner |
-| `make layout` | runs layout/mixer_core.tcl in Magic to write build/layout/mixer_core.gds |
+| `make layout` | runs layout/mixer_core.tcl in Magic to write build/layout/mixer_core.gds, and extracts it with its fingers merged into build/layout/mixer_core_merged.spice |
+| `make layout-rc` | compares the gain case's operating point on the resistive and the capacitance-only extraction at typical (doc/layout.rst) |
 | `make plot` | plots the GDS into doc/mixer_core.png |
 | `make test` | builds everything, runs the Tcl tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make margins` | runs the margins bench on the schematic at every corner and both temperature ends (the core's device margins) |
@@ -206,22 +265,26 @@ failing item is listed in signoff/pending.
 | `make flow` | runs sar_cal through the OpenROAD flow (flow/logic_flow.tcl) |
 | `make compression` | fits the model at slow and compares its gain at -15 and -10 dBm with the transistors (runs/compression.toml) |
 | `make model-parameters` | fits the model at slow and writes model/parameters/slow.svh, which the logic bench reads |
+| `make noise-check` | runs the seeded trrandom cross-check of the noise estimate at typical (doc/noise.rst) |
 | `make plots` | makes the runs of the datasheet's plots and draws them into doc/ |
 
 `bash .ci/run` installs the Debian packages that the build needs (make, git,
 tcl, tcllib, g++ for the Verilator library, time for the flow and gnuplot-nox
 for the plots), checks that the kit's tools are on the path, and then calls
-`make test`.
+`make test`. `make test` runs the two configurations side by side and prints
+each one's log when both have ended.
 The slow-corner DAC step of the design review is
 `signoff sim signoff/cismix.toml dac_step --corner slow`.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan, doc/design_notes.rst the
+doc/design_review.rst holds the review of the plan and of the built IP, doc/design_notes.rst the
 design failures met and their fixes, doc/corner_crossings.rst the runs at the
 corner crossings and the core's margins, doc/comparator_offset.rst the
 comparator's own offset over 10 seeds at each corner, and doc/ci_time.rst the
 CPU time of the sign-off runs. doc/datasheet.rst is the datasheet,
 doc/model.rst describes the real-number model, its fit and the compression
-check, doc/logic_bench.rst the logic bench and the reset test, and
-doc/logic_flow.rst the OpenROAD flow of sar_cal.
+check, doc/logic_bench.rst the logic bench and the reset test,
+doc/logic_flow.rst the OpenROAD flow of sar_cal, doc/layout.rst the drawn
+core with its current table, grounds and LO shields, and doc/noise.rst the
+noise estimate and its cross-check.
