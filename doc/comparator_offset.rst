@@ -110,40 +110,67 @@ the mean to within ±1 mV.
 Results
 -------
 
-The typical and slow samples come from `make comparator-offset`, and the fast
-samples from `signoff sim runs/comparator.toml comparator_offset --corner
-fast`, on the same files. Every figure is from the schematic of strongarm as
-it was before M46 to M49 were added. The comparator runs were not repeated
-with them. The sigma is that of the 10 samples (n - 1).
+The table gives two runs on the schematic. The first, before M46 to M49
+were added, took the typical and slow samples from `make comparator-offset`
+and the fast samples from `signoff sim runs/comparator.toml
+comparator_offset --corner fast`. The second is `make comparator-offset
+COMPARATOR_JOBS=8` with M46 to M49 in place. The four added devices draw
+mismatch too, so the same seed gives the other devices other draws, and the
+two runs are different sets of samples. The sigma is that of the 10 samples
+(n - 1).
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
+   * - Run
+     - Corner
      - Mean (mV)
      - Sigma (mV)
      - Least (mV)
      - Greatest (mV)
-   * - typical
+   * - before M46 to M49
+     - typical
      - -0.44
      - 0.98
      - -2.18
      - 1.19
-   * - slow
+   * - before M46 to M49
+     - slow
      - -0.44
      - 0.95
      - -2.38
      - 0.99
-   * - fast
+   * - before M46 to M49
+     - fast
      - 0.02
      - 1.92
      - -4.78
      - 2.59
+   * - with M46 to M49
+     - typical
+     - -0.12
+     - 1.21
+     - -1.56
+     - 2.17
+   * - with M46 to M49
+     - slow
+     - -0.10
+     - 1.08
+     - -1.56
+     - 1.77
+   * - with M46 to M49
+     - fast
+     - -0.04
+     - 1.29
+     - -1.57
+     - 2.56
 
-The sigma keeps the 2 mV of the budget at every corner, with little room at
-fast, and the mean stays within ±1 mV. The ramp moves by 0.4 mV a clock
+The sigma keeps the 2 mV of the budget at every corner in both runs, and the
+mean stays within ±1 mV. The spread between the two runs (0.98 mV against
+1.21 mV at typical, 1.92 mV against 1.29 mV at fast) is what 10 samples of
+other draws give, and says nothing of the change itself. The ramp moves by 0.4 mV a clock
 cycle, so each offset is read to about ±0.2 mV, and the hysteresis of every
-sample lies between -0.22 mV and +0.19 mV, within one step, so the
+sample of both runs lies between -0.22 mV and +0.19 mV, within one step, so the
 comparator shows no memory.
 
 Kickback in the calibration
@@ -202,9 +229,15 @@ in one, so it is a short peak within about 1 ns of each edge. The
 differential kick grows by up to 0.5 mV at typical, 0.4 mV at slow and
 0.1 mV at fast.
 signoff/cismix.toml holds kick_cm_mv to at most 30 mV and kick_diff_mv to at
-most 4 mV in every calibration sample at every corner. The slow and fast
-corners were run on the schematic with 4 samples only, so those rows have
-not yet been run on the extracted core at those corners.
+most 4 mV in every calibration sample at every corner. In the CI run at
+commit ee94c92 (merged extraction of the core, 10 samples a corner) the
+common-mode kick was 16.6 mV to 17.6 mV at typical, 12.3 mV to 18.7 mV at
+slow and 20.8 mV to 21.6 mV at fast, and the differential kick 2.05 mV to
+2.34 mV, 1.40 mV to 2.33 mV and 2.96 mV to 3.13 mV. The largest settled input
+decided wrongly was 1.62 mV, 1.53 mV and 2.27 mV, within twice the
+comparator's own sigma at each corner in the run with M46 to M49 (2.42 mV,
+2.16 mV and 2.58 mV). The row decision_error holds it to 3.8 mV, twice the
+sigma at fast in the run before.
 
 Comparison with the calibration
 -------------------------------

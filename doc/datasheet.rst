@@ -189,13 +189,11 @@ parameters fitted from block benches of the schematic at the same corner.
        (`make plots`)
      - typical
    * - comparator
-     - `make comparator-offset`, and `signoff sim runs/comparator.toml
-       comparator_offset --corner fast` for the fast samples
+     - `make comparator-offset COMPARATOR_JOBS=8`, with M46 to M49 in
+       strongarm
      - every corner, 10 samples
 
-The comparator runs were made before the charge-return devices M46 and M47
-were added to strongarm and were not repeated. Rows with an empty Typ cell
-run only at -40 °C and 85 °C.
+Rows with an empty Typ cell run only at -40 °C and 85 °C.
 
 .. list-table::
    :header-rows: 1
@@ -418,9 +416,9 @@ run only at -40 °C and 85 °C.
      - extracted
      - CI
    * - comparator input offset, sigma of 10 samples
-     - 0.95
-     - 0.98
-     - 1.92
+     - 1.08
+     - 1.21
+     - 1.29
      - mV
      - ≤ 2
      - schematic

@@ -449,7 +449,9 @@ simulate the sign-off's own extraction.
        (doc/comparator_offset.rst). In the CI run at ee94c92 (merged) the
        kicks are at most 21.6 mV and 3.13 mV and the largest settled input
        decided wrongly 2.27 mV (fast), within the row decision_error of
-       3.8 mV, twice the comparator's own sigma at fast. The 3.06 mV errors
+       3.8 mV. The comparator's own sigma at fast is 1.29 mV with M46 to
+       M49 in place (`make comparator-offset`), so 2.27 mV is within
+       twice that too. The 3.06 mV errors
        of the review came from seeds that were not recorded and were not
        repeated.
 
