@@ -94,77 +94,9 @@ proc mixer::calibration {data} {
         done_ns [expr {1e9 * $done}]]
 }
 
-# largest settled input (IFP - IFN) that the comparator decided wrongly, in mV.
-# DEC high means IFP above IFN. The input is averaged over the few ns before
-# each gated CLK rising edge, which spans about ten LO periods, and DEC is
-# read just before the following falling edge, where the search takes it.
-proc mixer::decision_error {data {dec v(xdut.dec)} {enable v(xdut.cmp_en)}} {
-    set time [raw::vector $data time]
-    set clock [raw::vector $data v(clk)]
-    set decision [raw::vector $data $dec]
-    set enabled [raw::vector $data $enable]
-    set supply [lindex [raw::vector $data v(vdd)] end]
-    set half [expr {$supply / 2.0}]
-    set input [differential $data v(ifp) v(ifn)]
-
-    set inverted {}
-    foreach value $clock {
-        lappend inverted [expr {-$value}]
-    }
-    set falls [signal::rising $time $inverted [expr {-$half}]]
-
-    set evaluations 0
-    set worst 0.0
-    foreach edge [signal::rising $time $clock $half] {
-        if {[signal::at $time $enabled $edge] < $half} {
-            continue
-        }
-        incr evaluations
-
-        set fall ""
-        foreach candidate $falls {
-            if {$candidate > $edge} {
-                set fall $candidate
-                break
-            }
-        }
-        if {$fall eq ""} {
-            return -code error "no falling CLK edge after the evaluation at [format %.1f [expr {1e9 * $edge}]] ns"
-        }
-        set level [signal::at $time $decision [expr {$fall - 1e-9}]]
-        if {$level > 0.8 * $supply} {
-            set positive 1
-        } elseif {$level < 0.2 * $supply} {
-            set positive 0
-        } else {
-            return -code error "DEC undecided at [format %.3f $level] V before the CLK edge at [format %.1f [expr {1e9 * $fall}]] ns"
-        }
-
-        set settled [signal::mean $time $input [expr {$edge - 5e-9}] [expr {$edge - 1e-9}]]
-        if {($positive && $settled < 0.0) || (!$positive && $settled > 0.0)} {
-            set worst [expr {max($worst, 1000.0 * abs($settled))}]
-        }
-    }
-    if {$evaluations == 0} {
-        return -code error "the comparator never evaluated, CMP_EN is low at every CLK edge"
-    }
-    return $worst
-}
-
-# gated comparator evaluations as {rise fall taken}; a decision is taken when
-# the trim code or DONE changes at the falling edge after it, and the search
-# drops the decisions of its settling cycles
-proc mixer::evaluations {data {enable v(xdut.cmp_en)}} {
-    set time [raw::vector $data time]
-    set clock [raw::vector $data v(clk)]
-    set enabled [raw::vector $data $enable]
-    set supply [lindex [raw::vector $data v(vdd)] end]
-    set half [expr {$supply / 2.0}]
-    set outputs {}
-    foreach name {v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)} {
-        lappend outputs [raw::vector $data $name]
-    }
-
+# gated comparator evaluations as {rise fall}: each rising CLK edge with the
+# enable high, and the falling edge after it
+proc mixer::gated_edges {time clock enabled half} {
     set inverted {}
     foreach value $clock {
         lappend inverted [expr {-$value}]
@@ -186,6 +118,64 @@ proc mixer::evaluations {data {enable v(xdut.cmp_en)}} {
         if {$fall eq ""} {
             return -code error "no falling CLK edge after the evaluation at [format %.1f [expr {1e9 * $edge}]] ns"
         }
+        lappend result [list $edge $fall]
+    }
+    if {[llength $result] == 0} {
+        return -code error "the comparator never evaluated, CMP_EN is low at every CLK edge"
+    }
+    return $result
+}
+
+# largest settled input (IFP - IFN) that the comparator decided wrongly, in mV.
+# DEC high means IFP above IFN. The input is averaged over the few ns before
+# each gated CLK rising edge, which spans about ten LO periods, and DEC is
+# read just before the following falling edge, where the search takes it.
+proc mixer::decision_error {data {dec v(xdut.dec)} {enable v(xdut.cmp_en)}} {
+    set time [raw::vector $data time]
+    set clock [raw::vector $data v(clk)]
+    set decision [raw::vector $data $dec]
+    set enabled [raw::vector $data $enable]
+    set supply [lindex [raw::vector $data v(vdd)] end]
+    set half [expr {$supply / 2.0}]
+    set input [differential $data v(ifp) v(ifn)]
+
+    set worst 0.0
+    foreach evaluation [gated_edges $time $clock $enabled $half] {
+        lassign $evaluation edge fall
+        set level [signal::at $time $decision [expr {$fall - 1e-9}]]
+        if {$level > 0.8 * $supply} {
+            set positive 1
+        } elseif {$level < 0.2 * $supply} {
+            set positive 0
+        } else {
+            return -code error "DEC undecided at [format %.3f $level] V before the CLK edge at [format %.1f [expr {1e9 * $fall}]] ns"
+        }
+
+        set settled [signal::mean $time $input [expr {$edge - 5e-9}] [expr {$edge - 1e-9}]]
+        if {($positive && $settled < 0.0) || (!$positive && $settled > 0.0)} {
+            set worst [expr {max($worst, 1000.0 * abs($settled))}]
+        }
+    }
+    return $worst
+}
+
+# gated comparator evaluations as {rise fall taken}; a decision is taken when
+# the trim code or DONE changes at the falling edge after it, and the search
+# drops the decisions of its settling cycles
+proc mixer::evaluations {data {enable v(xdut.cmp_en)}} {
+    set time [raw::vector $data time]
+    set clock [raw::vector $data v(clk)]
+    set enabled [raw::vector $data $enable]
+    set supply [lindex [raw::vector $data v(vdd)] end]
+    set half [expr {$supply / 2.0}]
+    set outputs {}
+    foreach name {v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(done)} {
+        lappend outputs [raw::vector $data $name]
+    }
+
+    set result {}
+    foreach evaluation [gated_edges $time $clock $enabled $half] {
+        lassign $evaluation edge fall
         set taken 0
         foreach output $outputs {
             set before [expr {[signal::at $time $output [expr {$fall - 2e-9}]] > $half}]
@@ -195,9 +185,6 @@ proc mixer::evaluations {data {enable v(xdut.cmp_en)}} {
             }
         }
         lappend result [list $edge $fall $taken]
-    }
-    if {[llength $result] == 0} {
-        return -code error "the comparator never evaluated, CMP_EN is low at every CLK edge"
     }
     return $result
 }
@@ -266,11 +253,50 @@ proc mixer::print {figures} {
 
 # the raw file that a bench wrote in its signoff run folder
 proc mixer::bench_raw {name} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        return -code error "SIGNOFF_DIR is not set"
+    return [raw::read [file join [environment SIGNOFF_DIR] $name]]
+}
+
+# includes of a command bench that simulates the schematic core: the
+# sign-off's header and netlist, then the core's leaves, which no listed cell
+# brings in
+proc mixer::core_blocks {root} {
+    set blocks ".include [environment SIGNOFF_HEADER]\n.include [environment SIGNOFF_NETLIST]\n"
+    foreach leaf {rf_gm lo_quad fold_out} {
+        set path [file join $root build netlist $leaf.spice]
+        if {![file exists $path]} {
+            return -code error "$path is missing, run make build"
+        }
+        append blocks ".include $path\n"
     }
-    return [raw::read [file join $env(SIGNOFF_DIR) $name]]
+    return $blocks
+}
+
+# runs one deck in its folder and returns its log
+proc mixer::ngspice {run deck} {
+    set log [file join $run [file rootname $deck].log]
+    set previous [pwd]
+    cd $run
+    set failed [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
+    cd $previous
+    if {$failed} {
+        return -code error "ngspice $deck failed: $message (see $log)"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    if {[regexp -line {^(Error|.*[Ee]rror:|.*Timestep too small).*$} $text line]} {
+        return -code error "ngspice $deck: $line"
+    }
+    return $text
+}
+
+# a variable that signoff sets for its benches
+proc mixer::environment {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        return -code error "$name is not set"
+    }
+    return $env($name)
 }
 
 # runs body and exits non-zero with its message when it fails

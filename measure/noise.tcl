@@ -23,14 +23,6 @@ namespace eval noise {
     }
 }
 
-proc noise::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        return -code error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc noise::number {name value} {
     if {![string is double -strict $value] || [catch {expr {double($value)}} number]} {
         return -code error "$name is not a number: '$value'"
@@ -325,15 +317,8 @@ proc noise::interpolate {table frequency} {
 
 # blocks.spice and the decks in the run folder
 proc noise::prepare {root decks} {
-    set run [environment SIGNOFF_DIR]
-    set blocks ".include [environment SIGNOFF_HEADER]\n.include [environment SIGNOFF_NETLIST]\n"
-    foreach leaf {rf_gm lo_quad fold_out} {
-        set path [file join $root build netlist $leaf.spice]
-        if {![file exists $path]} {
-            return -code error "$path is missing, run make build"
-        }
-        append blocks ".include $path\n"
-    }
+    set run [mixer::environment SIGNOFF_DIR]
+    set blocks [mixer::core_blocks $root]
     set channel [open [file join $run blocks.spice] w]
     puts -nonewline $channel $blocks
     close $channel
@@ -345,7 +330,7 @@ proc noise::prepare {root decks} {
 
 # the temperature of the run, from the .temp line that signoff writes
 proc noise::kelvin {} {
-    set channel [open [environment SIGNOFF_HEADER] r]
+    set channel [open [mixer::environment SIGNOFF_HEADER] r]
     set header [read $channel]
     close $channel
     if {![regexp -line {^\.temp\s+(\S+)\s*$} $header -> celsius]} {
@@ -354,28 +339,9 @@ proc noise::kelvin {} {
     return [expr {[number temperature $celsius] + 273.15}]
 }
 
-# runs one deck in the run folder and returns its log
-proc noise::simulate {run deck} {
-    set log [file join $run [file rootname $deck].log]
-    set previous [pwd]
-    cd $run
-    set failed [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
-    cd $previous
-    if {$failed} {
-        return -code error "ngspice $deck failed: $message (see $log)"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^(Error|.*[Ee]rror:|.*Timestep too small).*$} $text line]} {
-        return -code error "ngspice $deck: $line"
-    }
-    return $text
-}
-
 proc noise::main {root} {
     set run [prepare $root noise.sp]
-    simulate $run noise.sp
+    mixer::ngspice $run noise.sp
     set estimate [estimate $run [kelvin]]
 
     mixer::print [dict create \

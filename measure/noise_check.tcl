@@ -68,15 +68,15 @@ proc noise::check {root} {
     set run [prepare $root {noise.sp noise_check_ac.sp noise_check_tran.sp}]
 
     # source sized from the drain noise of M1 in the estimate's own run
-    simulate $run noise.sp
+    mixer::ngspice $run noise.sp
     write_parameters $run 0
-    set transfer [echoed [simulate $run noise_check_ac.sp] {h_lower h_upper}]
+    set transfer [echoed [mixer::ngspice $run noise_check_ac.sp] {h_lower h_upper}]
     set upper [contributions [raw::read [file join $run noise_upper.raw]]]
     set drain [expr {[dict get $upper xgm.xm1 total] / [dict get $transfer h_upper] ** 2}]
     set sigma [expr {sqrt($check_gain * $drain / (2.0 * $check_step))}]
     write_parameters $run $sigma
 
-    simulate $run noise_check_tran.sp
+    mixer::ngspice $run noise_check_tran.sp
     set data [raw::read [file join $run check.raw]]
     lassign $check_window t0 t1
     lassign $check_band low high

@@ -7,14 +7,6 @@ namespace eval model {
     variable benches [file join $::root model benches]
 }
 
-proc model::environment {name} {
-    global env
-    if {![info exists env($name)] || $env($name) eq ""} {
-        return -code error "$name is not set"
-    }
-    return $env($name)
-}
-
 proc model::write {name text} {
     variable run
     set channel [open [file join $run $name] w]
@@ -28,16 +20,7 @@ proc model::spice {deck {wanted {}}} {
     variable run
     variable benches
     file copy -force [file join $benches $deck.sp] [file join $run $deck.sp]
-    set log [file join $run $deck.log]
-    if {[catch {exec -ignorestderr ngspice -b $deck.sp > $log 2>@1} message]} {
-        return -code error "ngspice $deck.sp failed: $message (see $log)"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {[regexp -line {^(Error|.*[Ee]rror:|.*Timestep too small).*$} $text line]} {
-        return -code error "ngspice $deck.sp: $line"
-    }
+    set text [mixer::ngspice $run $deck.sp]
     set values [dict create]
     foreach name $wanted {
         if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
@@ -94,20 +77,10 @@ proc model::prepare {} {
     variable run
     global root
 
-    set run [environment SIGNOFF_DIR]
-    set header [environment SIGNOFF_HEADER]
-    set netlist [environment SIGNOFF_NETLIST]
+    set run [mixer::environment SIGNOFF_DIR]
     cd $run
 
-    set blocks ".include $header\n.include $netlist\n"
-    foreach leaf {rf_gm lo_quad fold_out} {
-        set path [file join $root build netlist $leaf.spice]
-        if {![file exists $path]} {
-            return -code error "$path is missing, run make build"
-        }
-        append blocks ".include $path\n"
-    }
-    write blocks.spice $blocks
+    write blocks.spice [mixer::core_blocks $root]
     set channel [open [file join $root spice cismix.spice] r]
     set parent [string map [list {$ROOT} $root] [read $channel]]
     close $channel
@@ -168,7 +141,7 @@ proc model::fit {} {
 proc model::compile {parameters} {
     variable run
     global root
-    write model_parameters.svh [fit::parameters $parameters "the [environment SIGNOFF_CORNER] corner"]
+    write model_parameters.svh [fit::parameters $parameters "the [mixer::environment SIGNOFF_CORNER] corner"]
     if {[catch {exec iverilog -g2012 -I $run -o [file join $run gain_case.vvp] \
                     [file join $root model cismix_model.sv] [file join $root model gain_case.sv]} message]} {
         return -code error "iverilog failed: $message"
@@ -210,7 +183,7 @@ proc model::main {} {
     print_parameters $parameters
 
     # the logic bench runs on the committed slow-corner copy of the fit
-    if {[environment SIGNOFF_CORNER] eq "slow"} {
+    if {[mixer::environment SIGNOFF_CORNER] eq "slow"} {
         set channel [open [file join $root model parameters slow.svh]]
         set written [read $channel]
         close $channel
