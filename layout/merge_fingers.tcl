@@ -55,10 +55,15 @@ foreach line [read_lines $extracted] {
         set extracted_ports [lrange $words 2 end]
         continue
     }
+    if {![llength $words] || [string index $line 0] eq "*" || [string tolower [lindex $words 0]] eq ".ends"} {
+        continue
+    }
     if {![regexp {^X} $line] || ![string match "sky130_fd_pr__*fet_*" [lindex $words 5]]} {
-        if {[regexp {^[XCRcr]} $line]} {
-            lappend others $line
+        if {![regexp {^[XCRcr]} $line]} {
+            puts stderr "unknown element line: $line"
+            exit 1
         }
+        lappend others $line
         continue
     }
 
