@@ -147,6 +147,13 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
+# a label on drawn metal that names an inner net in the extraction, so that
+# benches can probe it by name
+proc tag {name layer x y} {
+    setbox [- $x 0.05] [- $y 0.05] [+ $x 0.05] [+ $y 0.05]
+    label $name c $layer
+}
+
 # kit devices
 
 proc device {name cell cx cy orient args} {
@@ -492,6 +499,10 @@ dummy quad xquad_right sky130_fd_pr__nfet_01v8_lvt 2 0.15 10.68 $quad_y 2 11.9
 strip_tracks quad [list FP [list [+ $quad_y 0.63] 0.28] DP [list [+ $quad_y 0.21] 0.28] \
     DN [list [- $quad_y 0.21] 0.28] FN [list [- $quad_y 0.63] 0.28]]
 gate_tracks quad $quad_y {GLN GLP} {GLP GLN}
+foreach key {pair,DP pair,DN pair,GP,top pair,GN,top quad,GLP,top quad,GLN,top} {
+    lassign $track($key) x1 x2 y
+    tag [lindex [split $key ,] 1] metal2 [+ $x1 0.15] $y
+}
 ring -11.9 [- $quad_y 2.4] 11.9 [+ $quad_y 2.4] p
 
 # lo gate bias, one resistor below the row and its twin above
@@ -627,6 +638,10 @@ strip_tracks source [list VDD/top [list [+ $source_y 5.5] 1.5] SCP [list [+ $sou
     FP [list [+ $source_y 1.0] 0.6] FN [list [- $source_y 1.0] 0.6] \
     SCN [list [- $source_y 2.5] 0.4] VDD/bottom [list [- $source_y 5.5] 1.5]]
 gate_tracks source $source_y {VBP VCMFB} {VBP VCMFB}
+foreach net {SCP SCN} {
+    lassign $track(source,$net) x1 x2 y
+    tag $net metal2 [+ $x1 0.15] $y
+}
 ring -44.1 [- $source_y 9.1] 44.1 [+ $source_y 9.1] n
 
 # one well under both rows, the rings joined in metal1
