@@ -9,17 +9,17 @@ load mixer_core
 # schematic operating point of the gain case
 array set current {
     pair_drain 0.54
-    pair_source 0.54
-    vss_trunk 0.64
-    mirror 0.20
+    pair_source 0.85
+    vss_trunk 0.85
+    mirror 0.56
     quad_drain 0.54
-    fold_source 0.72
-    cascode 0.21
-    load 0.21
-    cmfb 0.12
+    fold_source 1.15
+    cascode 0.40
+    load 0.40
+    cmfb 0.60
     vdd_strap 0.72
-    vdd_rail 1.43
-    vss_rail 1.67
+    vdd_rail 2.30
+    vss_rail 2.30
 }
 
 # average dc limits at 90 C from the kit's technology lef, per cut by via
@@ -363,70 +363,66 @@ proc res_stack {cx cy orient w l nx k end to {branch ""} {shape h}} {
     return [list $x $y]
 }
 
-# rf pair, common centroid with end dummies
+# rf pair and its mirror reference in one common-centroid row, with end
+# dummies. A is M1, B is M2 and C the reference; read from the other end the
+# row swaps A and B and keeps C, so all three centroids coincide.
 
-set pair_y 24.0
-set mirror_y 20.2
+set pair_y 23.6
+set pair_ring 10.4
+set shift 3.5
 
-# A is M1 and B is M2, and read from the other end the pattern swaps them
-set pattern {A B B A A B B A A B B A A B B A A B B A A B}
-set gates [lmap finger $pattern {expr {$finger eq "A" ? "GP" : "GN"}}]
-set nodes DP
-foreach a [lrange $pattern 0 end-1] b [lrange $pattern 1 end] {
-    lappend nodes [expr {$a ne $b ? "VSS" : ($a eq "A" ? "DP" : "DN")}]
+set slots {B A C B A C B C C A C B A C B A}
+set pattern [list A {*}[concat {*}[lmap slot $slots {list $slot $slot}]] B]
+set gates [lmap finger $pattern {dict get {A GP B GN C IBRF} $finger}]
+set drains {A DP B DN C REFD}
+set nodes {}
+for {set k 0} {$k <= [llength $pattern]} {incr k} {
+    set finger [lindex $pattern [min $k [- [llength $pattern] 1]]]
+    lappend nodes [expr {$k % 2 ? "VSS" : [dict get $drains $finger]}]
 }
-lappend nodes DN
-fingers pair xm1m2 sky130_fd_pr__nfet_01v8 2 0.15 0 $pair_y $nodes $gates
-fingers pair xpair_left sky130_fd_pr__nfet_01v8 2 0.15 -6.36 $pair_y {VSS VSS VSS} {= =}
-fingers pair xpair_right sky130_fd_pr__nfet_01v8 2 0.15 6.36 $pair_y {VSS VSS VSS} {= =}
-strip_tracks pair [list DP [list [+ $pair_y 0.5] 0.28] VSS [list $pair_y 0.44] \
-    DN [list [- $pair_y 0.5] 0.28]]
-gate_tracks pair $pair_y {GN GP} {GP GN}
+fingers pair xpair sky130_fd_pr__nfet_01v8 2 0.15 0 $pair_y $nodes $gates
+fingers pair xpair_left sky130_fd_pr__nfet_01v8 2 0.15 -9.24 $pair_y {VSS VSS VSS} {= =}
+fingers pair xpair_right sky130_fd_pr__nfet_01v8 2 0.15 9.24 $pair_y {VSS VSS VSS} {= =}
+strip_tracks pair [list DP [list [+ $pair_y 0.78] 0.28] VSS [list [+ $pair_y 0.22] 0.44] \
+    REFD [list [- $pair_y 0.3] 0.28] DN [list [- $pair_y 0.8] 0.28]]
+gate_tracks pair $pair_y {GN GP IBRF} {GP GN IBRF} 0.45
 
-# mirror reference, one dummy finger at each end
-
-fingers mirror xm3 sky130_fd_pr__nfet_01v8 2 0.15 0 $mirror_y \
-    {VSS VSS REFD VSS REFD VSS VSS} {= IBRF IBRF IBRF IBRF =}
-strip_tracks mirror [list REFD [list [+ $mirror_y 0.21] 0.28] VSS [list [- $mirror_y 0.21] 0.28]]
-gate_tracks mirror $mirror_y IBRF IBRF
-
-# the pair's sources leave on their own metal2 to the trunks, never through
-# the ring
-ring -7.5 [- $mirror_y 2.0] 7.5 [+ $pair_y 2.4] p
-hstrap pair_source 2 -7.8 7.8 $pair_y 0.44
-hwire metal2 -7.7 7.7 [- $mirror_y 0.21] 0.28
+# the sources leave on their own metal2 to the trunks, never through the ring
+ring -$pair_ring [- $pair_y 2.8] $pair_ring [+ $pair_y 2.8] p
+hstrap pair_source 2 [- -$pair_ring 0.3] [+ $pair_ring 0.3] [+ $pair_y 0.22] 0.44
 
 # rf gate bias and mirror resistors
 
 set reach [lindex [res_end 0 0 0 0.35 9 1 0 1] 1]
 set bias_y [expr {$pair_y - $reach}]
-resistor xr2 0p35 -9.3 $bias_y 0 9 1
-resistor xr3 0p35 9.3 $bias_y 0 9 1
-resistor xr4 1p41 0 15.5 90 8.9 1
-foreach x {-9.3 9.3} {
+set bias_x [expr {9.3 + $shift}]
+resistor xr2 0p35 -$bias_x $bias_y 0 9 1
+resistor xr3 0p35 $bias_x $bias_y 0 9 1
+resistor xr4 1p41 0 15.5 90 3.7 1
+foreach x [list -$bias_x $bias_x] {
     res_stack $x $bias_y 0 0.35 9 1 0 1 3
     res_stack $x $bias_y 0 0.35 9 1 0 -1 3
 }
 set ibrf_y [expr {$bias_y - $reach}]
-lassign [res_stack 0 15.5 90 1.41 8.9 1 0 -1 3 mirror v] x y
+lassign [res_stack 0 15.5 90 1.41 3.7 1 0 -1 3 mirror v] x y
 vstrap mirror 3 $x $ibrf_y $y 0.4
-lassign [res_stack 0 15.5 90 1.41 8.9 1 0 1 3 mirror v] refd_x refd_r
-vstrap mirror 3 $refd_x $refd_r [+ [tap_track mirror,REFD $refd_x mirror] 0.2] 0.4
-hwire metal3 -9.5 9.5 $ibrf_y 0.4
-riser mirror IBRF -1.6
-vwire metal3 -1.6 [- $ibrf_y 0.2] $mirror_y 0.4
+lassign [riser pair IBRF $x] low
+vwire metal3 $x $y [+ $low 0.2] 0.4
+lassign [res_stack 0 15.5 90 1.41 3.7 1 0 1 3 mirror v] refd_x refd_r
+vstrap mirror 3 $refd_x $refd_r [+ [tap_track pair,REFD $refd_x mirror] 0.2] 0.4
+hwire metal3 [- -$bias_x 0.2] [+ $bias_x 0.2] $ibrf_y 0.4
 
 # dc blocks, top plates on the gates so that the bottom plates load the rf
 # pins rather than the gates
 
-device xc1 sky130_fd_pr__cap_mim_m3_1 -21.73 15.5 mirror w 20 l 20
-device xc2 sky130_fd_pr__cap_mim_m3_1 21.73 15.5 0 w 20 l 20
+device xc1 sky130_fd_pr__cap_mim_m3_1 [- -21.73 $shift] 15.5 mirror w 20 l 20
+device xc2 sky130_fd_pr__cap_mim_m3_1 [+ 21.73 $shift] 15.5 0 w 20 l 20
 foreach side {-1 1} net {GP GN} {
     set x [expr {$side * 6.5}]
     riser pair $net $x
-    hwire metal3 $x [expr {$side * 9.3}] $pair_y 0.4
-    cut 3 [expr {$side * 9.3}] $pair_y
-    hwire metal4 [expr {$side * 9.05}] [expr {$side * 11.6}] $pair_y 0.5
+    hwire metal3 $x [expr {$side * $bias_x}] $pair_y 0.4
+    cut 3 [expr {$side * $bias_x}] $pair_y
+    hwire metal4 [expr {$side * ($bias_x - 0.25)}] [expr {$side * (11.6 + $shift)}] $pair_y 0.5
 }
 
 # termination and rf inputs
@@ -450,7 +446,7 @@ hwire metal4 -22.5 -6.5 [lindex [res_end 0 $term_y 0 5.73 4.0 3 0 -1] 1] 0.8
 set y [lindex [res_end 0 $term_y 0 5.73 4.0 3 0 1] 1]
 hwire metal4 6.5 8.9 $y 0.8
 cut 3 8.7 $y
-hwire metal3 8.5 11.2 $y 0.5
+hwire metal3 8.5 [+ 11.2 $shift] $y 0.5
 foreach side {-1 1} net {RFP RFN} {
     vwire metal4 [expr {$side * 22.5}] 0 4.0 1.0
     cut 3 [expr {$side * 22.5}] 3.7
@@ -468,13 +464,13 @@ foreach x {-6 -3 3 6} {
     stack $x [- $term_y [lindex [res_ring 5.73 4.0 3] 1]] 0 2
 }
 foreach side {-1 1} {
-    set x [expr {$side * 7.5}]
+    set x [expr {$side * $pair_ring}]
     vstrap vss_trunk 2 $x 0.3 [+ $pair_y 0.22] 0.6
-    stack $x [+ $mirror_y -1.4] 1 2
-    set ring [expr {$side * [lindex [res_ring 1.41 8.9 1] 1]}]
+    stack $x [- $pair_y 2.0] 1 2
+    set ring [expr {$side * [lindex [res_ring 1.41 3.7 1] 1]}]
     stack $ring 15.5 0 2
     hwire metal2 $ring $x 15.5 0.38
-    set ring [expr {$side * (9.3 - [lindex [res_ring 0.35 9 1] 0])}]
+    set ring [expr {$side * ($bias_x - [lindex [res_ring 0.35 9 1] 0])}]
     stack $ring $bias_y 0 2
     hwire metal2 $ring $x $bias_y 0.38
     vstrap load 2 [expr {$side * 55.5}] 0.3 111.2 1.0
@@ -617,23 +613,25 @@ ring -27.4 [- $cascode_y 4.1] 27.4 [+ $cascode_y 4.1] n
 
 set source_y 94.0
 set units {}
-for {set j 0} {$j < 30} {incr j} {
+for {set j 0} {$j < 26} {incr j} {
     lappend units [expr {$j % 4 == 0 || $j % 4 == 3 ? "FP" : "FN"}]
 }
 set nodes {VDD VDD}
-foreach drain [lrange $units 0 14] {
+foreach drain [lrange $units 0 12] {
     lappend nodes $drain VDD
 }
-fingers source xm7m8_left sky130_fd_pr__pfet_01v8 16 1 -23.355 $source_y $nodes [list = {*}[lrepeat 30 VBP]]
+fingers source xm7m8_left sky130_fd_pr__pfet_01v8 16 1 -25.935 $source_y $nodes [list = {*}[lrepeat 26 VBP]]
 set nodes VDD
-foreach drain [lrange $units 15 29] {
+foreach drain [lrange $units 13 25] {
     lappend nodes $drain VDD
 }
 lappend nodes VDD
-fingers source xm7m8_right sky130_fd_pr__pfet_01v8 16 1 23.355 $source_y $nodes [list {*}[lrepeat 30 VBP] =]
-fingers source xm11_left sky130_fd_pr__pfet_01v8 8 0.25 -2.22 $source_y {SCP FP SCP} {VCMFB VCMFB}
-fingers source xm12 sky130_fd_pr__pfet_01v8 8 0.25 0 $source_y {SCN FN SCN FN SCN} [lrepeat 4 VCMFB]
-fingers source xm11_right sky130_fd_pr__pfet_01v8 8 0.25 2.22 $source_y {SCP FP SCP} {VCMFB VCMFB}
+fingers source xm7m8_right sky130_fd_pr__pfet_01v8 16 1 25.935 $source_y $nodes [list {*}[lrepeat 26 VBP] =]
+
+# the lvt cmfb part, apart from the regular devices by its implant
+fingers source xm11_left sky130_fd_pr__pfet_01v8_lvt 16 0.35 -3.88 $source_y {SCP FP SCP FP} [lrepeat 3 VCMFB]
+fingers source xm12 sky130_fd_pr__pfet_01v8_lvt 16 0.35 0 $source_y {SCN FN SCN FN SCN FN SCN} [lrepeat 6 VCMFB]
+fingers source xm11_right sky130_fd_pr__pfet_01v8_lvt 16 0.35 3.88 $source_y {FP SCP FP SCP} [lrepeat 3 VCMFB]
 strip_tracks source [list VDD/top [list [+ $source_y 5.5] 1.5] SCP [list [+ $source_y 2.5] 0.4] \
     FP [list [+ $source_y 1.0] 0.6] FN [list [- $source_y 1.0] 0.6] \
     SCN [list [- $source_y 2.5] 0.4] VDD/bottom [list [- $source_y 5.5] 1.5]]
@@ -642,24 +640,25 @@ foreach net {SCP SCN} {
     lassign $track(source,$net) x1 x2 y
     tag $net metal2 [+ $x1 0.15] $y
 }
-ring -44.1 [- $source_y 9.1] 44.1 [+ $source_y 9.1] n
+ring -44.1 [- $source_y 9.6] 44.1 [+ $source_y 9.6] n
 
 # one well under both rows, the rings joined in metal1
 
 rect nwell -27.665 [- $cascode_y 4.365] 27.665 [+ $cascode_y 4.365]
-rect nwell -44.365 [- $source_y 9.365] 44.365 [+ $source_y 9.365]
-rect nwell -27.665 [+ $cascode_y 4.0] 27.665 [- $source_y 9.0]
+rect nwell -44.365 [- $source_y 9.865] 44.365 [+ $source_y 9.865]
+rect nwell -27.665 [+ $cascode_y 4.0] 27.665 [- $source_y 9.5]
 foreach x {-20 -10 10 20} {
-    vwire metal1 $x [+ $cascode_y 4.1] [- $source_y 9.1] 0.5
+    vwire metal1 $x [+ $cascode_y 4.1] [- $source_y 9.6] 0.5
 }
 
 # fold nodes from the quad up to the cascodes and the sources
 
 foreach x {-3 3} net {FP FN} {
-    tap_track cascode,$net $x cascode
+    set middle [tap_track cascode,$net $x fold_source]
     set low [tap_track quad,$net $x quad_drain]
     set high [tap_track source,$net $x fold_source]
-    vstrap fold_source 3 $x [- $low 0.2] [+ $high 0.2] 0.4
+    vstrap quad_drain 3 $x [- $low 0.2] [+ $middle 0.2] 0.4
+    vstrap fold_source 3 $x [- $middle 0.2] [+ $high 0.2] 0.4
 }
 foreach side {-1 1} net {FP FN} {
     cut 3 [expr {$side * 3}] 51.5
@@ -677,14 +676,14 @@ foreach row {source source cascode} net {VBP VCMFB VCAS} x {-30 -5.5 24} {
 # cmfb degeneration
 
 set degeneration_y 110.7
-resistor xrdeg 1p41 0 $degeneration_y 0 6.1 2
+resistor xrdeg 1p41 0 $degeneration_y 0 4.0 2
 foreach k {0 1} net {SCP SCN} {
-    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k -1 3 cmfb] x y
+    lassign [res_stack 0 $degeneration_y 0 1.41 4.0 2 $k -1 3 cmfb g] x y
     vstrap cmfb 3 $x [- [tap_track source,$net $x cmfb] 0.2] $y 0.4
-    lassign [res_stack 0 $degeneration_y 0 1.41 6.1 2 $k 1 4 cmfb] x y
+    lassign [res_stack 0 $degeneration_y 0 1.41 4.0 2 $k 1 4 cmfb g] x y
     vstrap cmfb 4 $x $y 117.0 0.5
 }
-set ring [expr {-[lindex [res_ring 1.41 6.1 2] 0]}]
+set ring [expr {-[lindex [res_ring 1.41 4.0 2] 0]}]
 stack $ring $degeneration_y 0 2
 hwire metal2 -55.5 $ring $degeneration_y 0.38
 
@@ -694,7 +693,7 @@ hwire metal2 -55.5 $ring $degeneration_y 0.38
 hstrap vdd_rail 4 -45 45 117.5 2.0
 pin VDD metal4 -1.0 116.5 1.0 118.5
 foreach x {-36 -12 12 36} {
-    stack $x [+ $source_y 9.1] 0 4
+    stack $x [+ $source_y 9.6] 0 4
     vstrap vdd_strap 4 $x [- $source_y 5.5] 117.0 1.0
     foreach y [list [+ $source_y 5.5] [- $source_y 5.5]] {
         stack $x $y 2 4 vdd_strap g

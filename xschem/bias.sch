@@ -76,13 +76,13 @@ C {lab_pin.sym} 1080 0 0 0 {name=l22 sig_type=std_logic lab=PM}
 C {lab_pin.sym} 1120 -30 0 1 {name=l23 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1120 0 0 1 {name=l24 sig_type=std_logic lab=VDD}
 T {pmos master, 10 uA} 1040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 W=152 L=1 nf=76 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 W=416 L=1 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=IBRF}
-C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=PM}
+C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 170 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VDD}
 T {190 uA to rf_gm mirror} -60 245 0 0 0.2 0.2 {}

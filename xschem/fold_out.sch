@@ -14,7 +14,7 @@ C {ipin.sym} -400 -220 0 0 {name=p7 lab=VCAS}
 C {opin.sym} 900 -190 0 0 {name=p8 lab=CMS}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M7 W=480 L=1 nf=30 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M7 W=416 L=1 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {fixed part, 30 units of VBP diode} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=M8 W=480 L=1 nf=30 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=M8 W=416 L=1 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -34,32 +34,32 @@ C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 240 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {fixed part, 30 units of VBP diode} 160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 440 0 0 0 {name=M11 W=32 L=0.25 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=M11 W=96 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 460 30 0 1 {name=l9 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 460 -30 0 1 {name=l11 sig_type=std_logic lab=SCP}
 C {lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
 T {cmfb part} 380 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 660 0 0 0 {name=M12 W=32 L=0.25 nf=4 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=M12 W=96 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
-model=pfet_01v8 spiceprefix=X}
+model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 30 0 1 {name=l13 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 640 0 0 0 {name=l14 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 680 -30 0 1 {name=l15 sig_type=std_logic lab=SCN}
 C {lab_pin.sym} 680 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
 T {cmfb part} 600 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 880 0 0 0 {name=R1 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 880 0 0 0 {name=R1 W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 30 0 1 {name=l18 sig_type=std_logic lab=SCP}
 C {lab_pin.sym} 860 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
 T {degeneration, gm about 0.3 mS} 820 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2 W=1.41 L=6.1 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2 W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1100 30 0 1 {name=l21 sig_type=std_logic lab=SCN}
 C {lab_pin.sym} 1080 0 0 0 {name=l22 sig_type=std_logic lab=VSS}

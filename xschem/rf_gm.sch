@@ -53,7 +53,7 @@ C {lab_pin.sym} 860 0 0 0 {name=l13 sig_type=std_logic lab=GN}
 C {lab_pin.sym} 900 30 0 1 {name=l14 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 900 0 0 1 {name=l15 sig_type=std_logic lab=VSS}
 T {gm 5 mS at 0.5 mA} 820 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M3 W=8 L=0.15 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M3 W=24 L=0.15 nf=12 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -63,7 +63,7 @@ C {lab_pin.sym} 1080 0 0 0 {name=l17 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} 1120 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {4 fingers of M1, same model bin} 1040 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R4 W=1.41 L=8.9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R4 W=1.41 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l20 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} 0 230 0 1 {name=l21 sig_type=std_logic lab=REFD}
 C {lab_pin.sym} -20 200 0 0 {name=l22 sig_type=std_logic lab=VSS}

@@ -1,0 +1,81 @@
+cismix common-mode loop range with four sigma of common-mode current
+.include $ROOT/spice/cismix.spice
+
+xdut rfp rfn lop lon ifp ifn iref clk rst_n done trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cismix
+
+vdd vdd 0 {vdd}
+iref 0 iref 10u
+
+* rf silent, lo at 0 dBm from 2 x 25 ohm, starting from rest at time zero
+rrfp rfp 0 50
+rrfn rfn 0 50
+vlop losp 0 sin(0 0.3162 2.45g)
+vlon losn 0 sin(0 -0.3162 2.45g)
+rlop losp lop 25
+rlon losn lon 25
+
+vclk clks 0 0
+rclk clks clk 50
+vrst rsts 0 0
+rrst rsts rst_n 50
+
+cifp ifp 0 2p
+cifn ifn 0 2p
+cif ifp ifn 2p
+rif ifp ifn 50k
+
+* four sigma of the common-mode current of the mismatch run into each
+* output; a positive current stands for a die whose fold sources give more
+* than their share, so the CMFB part must give less
+.param cm_sigma=16u
+iinjp 0 ifp {4 * cm_sigma}
+iinjn 0 ifn {4 * cm_sigma}
+
+.control
+set num_threads=1
+save v(ifp) v(ifn) v(vdd) v(xdut.vcmref) v(xdut.vcmfb) v(xdut.xcore.scp) v(xdut.xcore.scn)
+set errors = ( )
+set lows = ( )
+set drops = ( )
+
+foreach sign 1 -1
+  alter iinjp dc = {$sign * 4 * 16e-6}
+  alter iinjn dc = {$sign * 4 * 16e-6}
+
+  * lo at rest
+  op
+  let error_mv = 1000 * ((v(ifp) + v(ifn)) / 2 - v(xdut.vcmref))
+  let low_v = v(xdut.vcmfb)
+  let drop_p_mv = 1000 * (v(vdd) - v(xdut.xcore.scp))
+  let drop_n_mv = 1000 * (v(vdd) - v(xdut.xcore.scn))
+  echo "rest $sign: cm_error_mv $&error_mv vcmfb_v $&low_v cmfb_drop_mv $&drop_p_mv $&drop_n_mv"
+  set errors = ( $errors $&error_mv )
+  set lows = ( $lows $&low_v )
+  set drops = ( $drops $&drop_p_mv $&drop_n_mv )
+
+  * lo running, read over the last 100 ns, which hold whole lo periods
+  tran 5p 500n 0 20p
+  let common_mode = (v(ifp) + v(ifn)) / 2
+  meas tran cm_avg avg common_mode from=400n to=499.8n
+  meas tran ref_avg avg v(xdut.vcmref) from=400n to=499.8n
+  meas tran vcmfb_low min v(xdut.vcmfb) from=400n to=499.8n
+  meas tran scp_high max v(xdut.xcore.scp) from=400n to=499.8n
+  meas tran scn_high max v(xdut.xcore.scn) from=400n to=499.8n
+  let error_mv = 1000 * (cm_avg - ref_avg)
+  let drop_p_mv = 1000 * (v(vdd)[0] - scp_high)
+  let drop_n_mv = 1000 * (v(vdd)[0] - scn_high)
+  echo "running $sign: cm_error_mv $&error_mv vcmfb_v $&vcmfb_low cmfb_drop_mv $&drop_p_mv $&drop_n_mv"
+  set errors = ( $errors $&error_mv )
+  set lows = ( $lows $&vcmfb_low )
+  set drops = ( $drops $&drop_p_mv $&drop_n_mv )
+end
+
+compose errors values $errors
+compose lows values $lows
+compose drops values $drops
+let range_cm_error_mv = vecmax(abs(errors))
+let range_vcmfb_low_v = vecmin(lows)
+let range_cmfb_drop_mv = vecmin(drops)
+print range_cm_error_mv range_vcmfb_low_v range_cmfb_drop_mv
+.endc
+.end
