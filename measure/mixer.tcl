@@ -30,9 +30,6 @@ proc mixer::conversion {data} {
         return -code error "no RF, LO or IF tone in the window"
     }
 
-    # LO leaking out of the RF port, as power into the 100 ohm source
-    set leak [lindex [signal::tone $time [differential $data v(rfp) v(rfn)] $lo_hz $t0 $t1] 0]
-
     # the IF carries phi_rf - phi_lo plus the mixer's own phase
     set phase [expr {($if_phase - $rf_phase + $lo_phase) * 180.0 / $signal::pi}]
     return [dict create \
@@ -40,7 +37,15 @@ proc mixer::conversion {data} {
         gain_phase_deg [signal::wrap_degrees $phase] \
         rf_mv [expr {1000.0 * $rf_amplitude}] \
         lo_mv [expr {1000.0 * $lo_amplitude}] \
-        lo_at_rf_dbm [expr {10.0 * log10(max($leak, 1e-12) ** 2 / 200.0 / 1e-3)}]]
+        lo_at_rf_dbm [lo_at_rf $data $t0 $t1]]
+}
+
+# LO leaking out of the RF port, as power into the 100 ohm source (dBm)
+proc mixer::lo_at_rf {data t0 t1} {
+    variable lo_hz
+    set time [raw::vector $data time]
+    set leak [lindex [signal::tone $time [differential $data v(rfp) v(rfn)] $lo_hz $t0 $t1] 0]
+    return [expr {10.0 * log10(max($leak, 1e-12) ** 2 / 200.0 / 1e-3)}]
 }
 
 # least vds - vdsat of each device over the window; BSIM4 reports both

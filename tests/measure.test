@@ -41,6 +41,30 @@ test conversion-4 {20 uV of LO across the RF pins reads -87 dBm beside a 28 mV R
         [near [dict get $leaky gain_db] 13.979 0.05]
 } -result {1 1 1}
 
+# the LO alone, as the LO-leak bench sees it
+file mkdir [file join $work lo_alone] [file join $work lo_none]
+cases::mixer [file join $work lo_alone lo_leak.raw] 0.0 5.0 40.0 0.0 20e-6
+
+proc lo_leak_post {folder} {
+    set ::env(SIGNOFF_DIR) [file join $::work $folder]
+    set status [catch {exec tclsh [file join $::root measure lo_leak_post.tcl] 2>@1} output]
+    unset ::env(SIGNOFF_DIR)
+    return [list $status $output]
+}
+
+test lo_leak-1 {20 uV of LO alone reads -87 dBm from the bench's post step} -body {
+    lassign [lo_leak_post lo_alone] status output
+    list $status [regexp {^lo_at_rf_dbm = (\S+)$} $output -> value] [near $value -86.99 0.3]
+} -result {0 1 1}
+
+test lo_leak-2 {a window of part of an LO period fails} -body {
+    mixer::lo_at_rf [raw::read [file join $work lo_alone lo_leak.raw]] 400e-9 550e-9
+} -returnCodes error -match glob -result {*367.5000 periods*}
+
+test lo_leak-3 {the post step fails without its raw file} -body {
+    lo_leak_post lo_none
+} -match glob -result {1 {error: raw file */lo_none/lo_leak.raw: not found*}}
+
 # worst of several
 cases::margins [file join $work margins_a.raw] 0.05 0.12
 cases::margins [file join $work margins_b.raw] 0.12 0.05

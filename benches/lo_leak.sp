@@ -1,0 +1,21 @@
+cismix LO at the RF pins with the drawn core, LO alone
+.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/netlist/cmfb_ota.spice
+.include $ROOT/build/netlist/trim_dac.spice
+.include $ROOT/build/netlist/strongarm.spice
+.include $ROOT/spice/cismix.spice
+.include $ROOT/benches/gain_case.inc
+
+.control
+set num_threads=1
+
+* rf sources silent, so each rf pin sees 50 ohm to ground
+alter @vrfp[sin] = [ 0 0 2.452g ]
+alter @vrfn[sin] = [ 0 0 2.452g ]
+
+save v(rfp) v(rfn)
+tran 20p 600n 399n 20p
+set filetype=ascii
+write lo_leak.raw
+.endc
+.end
