@@ -238,13 +238,13 @@ proc branches::currents {data plan} {
     check "FP" [expr {$side(quad,0) + $side(cascode,0)}] [expr {$side(fold,0) + $port_a(fp)}]
     check "FN" [expr {$side(quad,1) + $side(cascode,1)}] [expr {$side(fold,1) + $port_a(fn)}]
 
-    # Each end of the pair's VSS track and each trunk carries half, and so
-    # does the worst pair of supply straps. The IF risers carry the cascode
+    # The pair and its reference share one VSS track, and each end of it and
+    # each trunk carries half, as does the worst pair of supply straps. The IF risers carry the cascode
     # current down past the load heads, so load is the larger of the two.
     set pair [expr {$side(pair,0) + $side(pair,1)}]
     set result [dict create \
         pair_drain [max $side(pair,0) $side(pair,1)] \
-        pair_source [expr {$pair / 2.0}] \
+        pair_source [expr {($pair + $side(mirror,0)) / 2.0}] \
         vss_trunk [expr {($pair + $side(mirror,0)) / 2.0}] \
         mirror [expr {abs($port_a(ibrf))}] \
         quad_drain [max $side(quad,0) $side(quad,1)] \

@@ -5,21 +5,22 @@ snap internal
 cellname create mixer_core
 load mixer_core
 
-# dc current of each branch in mA at the fast corner and 85 C, from the
-# schematic operating point of the gain case
+# dc current of each branch in mA at the fast corner and 85 C with the CMFB
+# part fully on, about a tenth above the figures of
+# `signoff sim signoff/mixer_core.toml current_table --corner fast`
 array set current {
     pair_drain 0.54
     pair_source 0.85
     vss_trunk 0.85
-    mirror 0.56
-    quad_drain 0.54
-    fold_source 1.15
-    cascode 0.40
-    load 0.40
-    cmfb 0.60
-    vdd_strap 0.72
-    vdd_rail 2.30
-    vss_rail 2.30
+    mirror 0.58
+    quad_drain 0.55
+    fold_source 0.90
+    cascode 0.38
+    load 0.38
+    cmfb 0.34
+    vdd_strap 0.90
+    vdd_rail 1.80
+    vss_rail 2.40
 }
 
 # average dc limits at 90 C from the kit's technology lef, per cut by via

@@ -80,7 +80,7 @@ test branches-2 {branch currents in mA from known device and port currents} -bod
     set plan [branches::plan [branches::devices $netlist]]
     set result [branches::currents [data {}] $plan]
     set expected {
-        pair_drain 0.5 pair_source 0.5 vss_trunk 0.6 mirror 0.2 quad_drain 0.5
+        pair_drain 0.5 pair_source 0.6 vss_trunk 0.6 mirror 0.2 quad_drain 0.5
         fold_source 0.8 cascode 0.31 load 0.31 cmfb 0.2 vdd_strap 0.8 vdd_rail 1.6 vss_rail 1.81
     }
     set wrong {}
