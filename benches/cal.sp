@@ -32,6 +32,7 @@ rif ifp ifn 50k
 .control
 set num_threads=1
 save v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.dec) v(xdut.cmp_en)
+save v(xdut.vcmfb) v(xdut.vcmref) v(xdut.xcore.scp) v(xdut.xcore.scn)
 tran 10p 2u 0 20p
 set filetype=ascii
 write cal.raw

@@ -5,4 +5,5 @@ mixer::run {
     mixer::print [mixer::calibration $data]
     mixer::print [dict create decision_error_mv [mixer::decision_error $data]]
     mixer::print [mixer::kick $data]
+    mixer::print [mixer::common_mode_loop $data]
 }

@@ -94,6 +94,85 @@ proc mixer::calibration {data} {
         done_ns [expr {1e9 * $done}]]
 }
 
+proc mixer::common_mode {data} {
+    set result {}
+    foreach positive [raw::vector $data v(ifp)] negative [raw::vector $data v(ifn)] {
+        lappend result [expr {($positive + $negative) / 2.0}]
+    }
+    return $result
+}
+
+# IF common mode less VCMREF, in V
+proc mixer::common_mode_error {data} {
+    return [signal::difference [common_mode $data] [raw::vector $data v(xdut.vcmref)]]
+}
+
+# a window of count whole LO periods that ends at stop
+proc mixer::lo_periods {stop count} {
+    variable lo_hz
+    return [list [expr {$stop - $count / $lo_hz}] $stop]
+}
+
+# the common-mode loop through a calibration run. The error is signed and
+# averaged over ten LO periods up to the rise of RST_N, and over the last
+# 100 ns, which must open at least 100 ns after DONE. VCMFB above VSS and the
+# drop across the CMFB parts' degeneration resistors, which falls to zero at
+# their cut-off, are the least values from settle to the end of the run.
+proc mixer::common_mode_loop {data {settle 10e-9}} {
+    set time [raw::vector $data time]
+    set supply [raw::vector $data v(vdd)]
+    set half [expr {[lindex $supply end] / 2.0}]
+    set error [common_mode_error $data]
+    set feedback [raw::vector $data v(xdut.vcmfb)]
+    set drop_positive [signal::difference $supply [raw::vector $data v(xdut.xcore.scp)]]
+    set drop_negative [signal::difference $supply [raw::vector $data v(xdut.xcore.scn)]]
+    set stop [lindex $time end]
+
+    set release [lindex [signal::rising $time [raw::vector $data v(rst_n)] $half] 0]
+    if {$release eq ""} {
+        return -code error "RST_N never rises"
+    }
+    set done [lindex [signal::rising $time [raw::vector $data v(done)] $half] 0]
+    if {$done eq ""} {
+        return -code error "DONE never rises, the search did not finish"
+    }
+    set after [lo_periods $stop 245]
+    if {[lindex $after 0] < $done + 100e-9} {
+        return -code error "the run ends [format %.1f [expr {1e9 * ($stop - $done)}]] ns after DONE, less than the 200 ns that the window after DONE needs"
+    }
+
+    set drop [expr {min([signal::minimum $time $drop_positive $settle $stop], [signal::minimum $time $drop_negative $settle $stop])}]
+    return [dict create \
+        cm_error_release_mv [expr {1000.0 * [signal::mean $time $error {*}[lo_periods $release 10]]}] \
+        cm_error_done_mv [expr {1000.0 * [signal::mean $time $error {*}$after]}] \
+        vcmfb_low_margin_v [signal::minimum $time $feedback $settle $stop] \
+        cmfb_cutoff_margin_mv [expr {1000.0 * $drop}]]
+}
+
+# time after which the IF common mode, averaged over each LO period from the
+# start of the run, stays within bound (V) of VCMREF. A run that is not
+# within the bound for its last 100 ns fails.
+proc mixer::settle_time {data bound} {
+    variable lo_hz
+    set time [raw::vector $data time]
+    set period [expr {1.0 / $lo_hz}]
+    set means [signal::period_means $time [common_mode_error $data] [lindex $time 0] $period]
+
+    set last -1
+    set index 0
+    foreach mean $means {
+        if {abs($mean) > $bound} {
+            set last $index
+        }
+        incr index
+    }
+    set settled [expr {[lindex $time 0] + ($last + 1) * $period}]
+    if {$settled > [lindex $time end] - 100e-9} {
+        return -code error "the IF common mode is not within [format %.1f [expr {1000.0 * $bound}]] mV of VCMREF over the last 100 ns of the run"
+    }
+    return $settled
+}
+
 # gated comparator evaluations as {rise fall}: each rising CLK edge with the
 # enable high, and the falling edge after it
 proc mixer::gated_edges {time clock enabled half} {
@@ -197,10 +276,7 @@ proc mixer::kick {data} {
     set time [raw::vector $data time]
     set positive [raw::vector $data v(ifp)]
     set negative [raw::vector $data v(ifn)]
-    set common {}
-    foreach p $positive n $negative {
-        lappend common [expr {($p + $n) / 2.0}]
-    }
+    set common [common_mode $data]
     set input [signal::difference $positive $negative]
     set stop [lindex $time end]
 

@@ -101,6 +101,38 @@ proc signal::mean {times values t0 t1} {
     return [expr {$area / ($t1 - $t0)}]
 }
 
+# means over consecutive windows of one period each from t0, as many as
+# the run holds whole, by the trapezoid rule in a single pass
+proc signal::period_means {times values t0 period} {
+    check_window $times $t0 [expr {$t0 + $period}]
+    set result {}
+    set count 0
+    set edge [expr {$t0 + $period}]
+    set area 0.0
+    set previous_t ""
+    foreach t $times v $values {
+        if {$previous_t ne "" && $t > $previous_t && $t > $t0} {
+            set slope [expr {($v - $previous_v) / ($t - $previous_t)}]
+            set a [expr {max($previous_t, $t0)}]
+            set va [expr {$previous_v + $slope * ($a - $previous_t)}]
+            while {$edge <= $t} {
+                set vb [expr {$previous_v + $slope * ($edge - $previous_t)}]
+                set area [expr {$area + 0.5 * ($va + $vb) * ($edge - $a)}]
+                lappend result [expr {$area / $period}]
+                set area 0.0
+                set a $edge
+                set va $vb
+                incr count
+                set edge [expr {$t0 + ($count + 1) * $period}]
+            }
+            set area [expr {$area + 0.5 * ($va + $v) * ($t - $a)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $result
+}
+
 proc signal::minimum {times values t0 t1} {
     check_window $times $t0 $t1
     set result ""

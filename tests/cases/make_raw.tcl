@@ -75,12 +75,91 @@ proc cases::calibration_sample {before after done_time code t} {
     # the comparator runs from 460 ns to DONE and always decides right
     lappend values [expr {$t >= 305e-9 && $offset > 0 ? $supply : 0.0}]
     lappend values [expr {$t >= 460e-9 && $t < $done_time ? $supply : 0.0}]
+
+    # the common-mode loop in regulation
+    lappend values 1.0 0.9 [expr {$supply - 0.1}] [expr {$supply - 0.1}]
     return $values
 }
 
 proc cases::calibration {path before after done_time code} {
     write_raw $path {v(ifp) v(ifn) v(vdd) v(clk) v(rst_n) v(done) v(trim5) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-        v(xdut.dec) v(xdut.cmp_en)} 1e-9 2.0e-6 [list cases::calibration_sample $before $after $done_time $code]
+        v(xdut.dec) v(xdut.cmp_en) v(xdut.vcmfb) v(xdut.vcmref) v(xdut.xcore.scp) v(xdut.xcore.scn)} 1e-9 2.0e-6 \
+        [list cases::calibration_sample $before $after $done_time $code]
+}
+
+# a dip of 5 ns each side to least at time, from level
+proc cases::dip {level least time t} {
+    set depth [expr {max(0.0, 1.0 - abs($t - $time) / 5e-9)}]
+    return [expr {$level - ($level - $least) * $depth}]
+}
+
+# the common-mode loop through a calibration run with RST_N rising at 255 ns
+# and DONE at done_time. The IF common mode sits 100 mV below VCMREF up to
+# 200 ns, before_mv off it up to the release, after_mv off it from DONE on
+# with a ramp between, and carries 30 mV of LO ripple. VCMFB and the drops
+# across the CMFB parts' resistors dip to the least values of their {least
+# time} pairs, and all three touch zero at 3 ns, inside the settling time.
+proc cases::loop_sample {before_mv after_mv done_time feedback_dips positive_dip negative_dip t} {
+    variable pi
+    set supply 1.8
+    set reference 0.81
+    if {$t < 200e-9} {
+        set error -100.0
+    } elseif {$t < 255e-9} {
+        set error $before_mv
+    } elseif {$t < $done_time} {
+        set error [expr {$before_mv + ($after_mv - $before_mv) * ($t - 255e-9) / ($done_time - 255e-9)}]
+    } else {
+        set error $after_mv
+    }
+    set common [expr {$reference + 1e-3 * $error + 0.03 * sin(2 * $pi * 2.45e9 * $t)}]
+    set differential [expr {0.01 * sin(2 * $pi * 2.0e6 * $t)}]
+
+    set feedback [dip 1.0 0.0 3e-9 $t]
+    foreach pair $feedback_dips {
+        set feedback [expr {min($feedback, [dip 1.0 {*}$pair $t])}]
+    }
+    set positive [expr {min([dip 0.2 0.0 3e-9 $t], [dip 0.2 {*}$positive_dip $t])}]
+    set negative [expr {min([dip 0.2 0.0 3e-9 $t], [dip 0.2 {*}$negative_dip $t])}]
+
+    return [list [expr {$common + $differential / 2}] [expr {$common - $differential / 2}] $supply \
+        [expr {$t >= 255e-9 ? $supply : 0.0}] [expr {$t >= $done_time ? $supply : 0.0}] \
+        $feedback $reference [expr {$supply - $positive}] [expr {$supply - $negative}]]
+}
+
+proc cases::loop {path before_mv after_mv done_time feedback_dips positive_dip negative_dip {names ""}} {
+    if {$names eq ""} {
+        set names {v(ifp) v(ifn) v(vdd) v(rst_n) v(done) v(xdut.vcmfb) v(xdut.vcmref) v(xdut.xcore.scp) v(xdut.xcore.scn)}
+    }
+    write_raw $path $names 20e-12 520e-9 \
+        [list cases::loop_sample $before_mv $after_mv $done_time $feedback_dips $positive_dip $negative_dip]
+}
+
+# an LO-start step: the IF common mode starts start_mv off VCMREF, comes in
+# linearly from 100 ns to reach zero at zero_time, and has a bump of bump_mv
+# from 450 to 460 ns, under 50 mV of LO ripple
+proc cases::lo_start_sample {start_mv zero_time bump_mv bound_mv t} {
+    variable pi
+    set supply 1.8
+    set reference 0.81
+    if {$t < 100e-9} {
+        set error $start_mv
+    } elseif {$t < $zero_time} {
+        set error [expr {$start_mv * ($zero_time - $t) / ($zero_time - 100e-9)}]
+    } else {
+        set error 0.0
+    }
+    if {$t >= 450e-9 && $t < 460e-9} {
+        set error [expr {$error + $bump_mv}]
+    }
+    set common [expr {$reference + 1e-3 * $error + 0.05 * sin(2 * $pi * 2.45e9 * $t)}]
+    set feedback [expr {1.2 - 0.5 * min($t, 300e-9) / 300e-9}]
+    return [list $common $common $supply $feedback $reference [expr {$supply - 0.15}] [expr {$supply - 0.12}] $bound_mv]
+}
+
+proc cases::lo_start {path start_mv zero_time bump_mv {bound_mv 20.0}} {
+    write_raw $path {v(ifp) v(ifn) v(vdd) v(xdut.vcmfb) v(xdut.vcmref) v(xdut.xcore.scp) v(xdut.xcore.scn) settle_bound_mv} \
+        20e-12 600e-9 [list cases::lo_start_sample $start_mv $zero_time $bump_mv $bound_mv]
 }
 
 # one comparator evaluation per entry {input_mv decision ?enabled?}, on the
