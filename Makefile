@@ -29,6 +29,7 @@ include rtl/logic.mk
 include layout/layout.mk
 include runs/crossings.mk
 include runs/comparator.mk
+include runs/lo_start.mk
 include runs/model.mk
 include runs/noise.mk
 include flow/flow.mk

@@ -261,6 +261,7 @@ failing item is listed in signoff/pending.
 | `make margins` | runs the margins bench on the schematic at every corner and both temperature ends (the core's device margins) |
 | `make crossings` | runs the block benches at the corner crossings of runs/crossings.toml |
 | `make comparator-offset` | runs strongarm alone for 10 seeds at each corner (runs/comparator.toml) |
+| `make lo-start` | starts the LO from rest with RST_N held low, at every corner and for 8 seeds at slow, and prints when the IF common mode settles (runs/lo_start.toml) |
 | `make logic` | runs the logic bench and the reset test of sar_cal in Icarus |
 | `make flow` | runs sar_cal through the OpenROAD flow (flow/logic_flow.tcl) |
 | `make compression` | fits the model at slow and compares its gain at -15 and -10 dBm with the transistors (runs/compression.toml) |
