@@ -293,3 +293,45 @@ target. On the new parameters the logic bench still has no failure, with a
 worst residual of 2.196 mV against its bound of 2.23 mV (`tclsh
 rtl/logic.tcl logic`), so the search keeps 0.03 mV of margin at slow. The
 dac_step bench carries no comparator and does not see the added load.
+
+Trim code 000000 at the operating point
+---------------------------------------
+
+The operating point of the gain and cal decks read IFP - IFN = -97.4 mV on
+the extracted core (-97.7 mV on the schematic core) with mismatch off, and
+TRIM5 to TRIM0, DONE, HALF and CMP_EN all low. d_cosim sets every output to
+zero when it loads and does not run the model during the operating point or
+at time zero. Verilator's first evaluation comes with the first accepted time
+step, where sar_cal's reset gating gives code 100000, so TRIM5 rose at 1.1 ns
+(the d_cosim delay of 1 ns and half of the 200 ps bridge edge). Every bench
+therefore started from code 000000 instead of the reset code, and the IF
+outputs spent their first tens of nanoseconds settling from about -100 mV.
+
+The cosim wrapper now sends TRIM[5] inverted, and the netlist inverts it back
+at the d_cosim port (`~trim5_d`), so all zeros on the d_cosim outputs is the
+reset state (100000, DONE, HALF and CMP_EN low). The wrapper's first
+evaluation under reset then changes no output, and an event port inversion
+adds no delay, so the search keeps its timing. sar_cal itself is unchanged,
+and the logic bench and the reset test still pass.
+
+A copy of the gain and cal decks with an `op` and a print of the first time
+point (`signoff sim` on a scratch configuration, typical, extracted core)
+gives the figures below. The mean of IFP - IFN from 150 ns to 250 ns is the
+cal bench's offset_before_mv window, read on a copy of the cal deck that stops
+at 251 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - TRIM5 to TRIM0 at the operating point
+     - 000000
+     - 100000
+   * - IFP - IFN at the operating point and at 0+ (mV)
+     - -97.4
+     - 1.54
+   * - IFP - IFN from 150 ns to 250 ns, cal deck (mV)
+     - 1.857
+     - 1.947

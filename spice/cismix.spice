@@ -9,7 +9,7 @@ xcmp IFP IFN CLK CMP_EN RST_N DEC VDD VSS strongarm
 
 * search logic
 asense [CLK RST_N DEC] [clk_d reset_d decision_d] sense
-asearch [clk_d reset_d decision_d] [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d half_d enable_d] search
+asearch [clk_d reset_d decision_d] [~trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d half_d enable_d] search
 adrive [trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d done_d half_d enable_d] [TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 DONE HALF CMP_EN] drive
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 .model search d_cosim(simulation="$ROOT/build/cosim/sar_cal_cosim.so")
