@@ -335,3 +335,28 @@ at 251 ns.
    * - IFP - IFN from 150 ns to 250 ns, cal deck (mV)
      - 1.857
      - 1.947
+
+Comparator ramp of the model bench under mismatch
+-------------------------------------------------
+
+The model bench failed at the comparator under mismatch (`signoff sim` at
+typical with two samples, on a scratch configuration that gives the model
+bench a row with samples). comparator.sp ramps the differential input by
+±2.4 mV at its sources, which is ±2.0 mV at the comparator's pins after the
+5 kΩ and 50 kΩ divider, about 1.5 sigma of the comparator's offset. Both
+samples had an offset below the ramp (-2.75 mV for sample 1 on a ramp of
+±8.3 mV), so DEC stayed high throughout, the edge measure found no rise and
+ngspice reported it as an error, which stopped the bench.
+
+The deck now reads DEC at the foot, top and end of the ramp before it
+measures the edges, and runs the edge measures only when DEC reads low, high
+and low there. When DEC is high or low throughout, model/model.tcl moves the
+ramp's centre by 3.6 mV towards the offset and runs the deck again, at most
+8 times, so adjacent ramps overlap and the search reaches about 26 mV at the
+pins. Any other pattern of DEC, a search that turns back and a search that
+runs out of steps stop the bench with an error. Without mismatch the ramp
+stays centred and the deck runs once, so the fitted figures at typical are
+unchanged (cmp_offset_mv = 0.0012, gain_db = 19.763, gain_error_db = 0.184,
+ip1db_dbm = -8.76). With two samples the bench now completes, with
+cmp_offset_mv of -2.808 mV and -2.169 mV, each found on the ramp moved one
+step down.

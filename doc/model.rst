@@ -79,7 +79,9 @@ the gain and core_gain rows.
    * - comparator.sp
      - strongarm alone, inputs through 5 kΩ with the IF load and LO
        ripple, gated 10 MHz clock at 60 %, differential ramp of ±2.4 mV
-       up and down in 0.4 mV steps.
+       up and down in 0.4 mV steps. When DEC stays high or low over the
+       whole ramp, the ramp is moved by 3.6 mV towards the offset and the
+       deck is run again, at most 8 times.
      - CMP_OFFSET, the mean of the rising and falling thresholds.
    * - gain.sp
      - the gain case of benches/gain.sp with the schematic core and the

@@ -181,6 +181,26 @@ proc fit::trim {codes offsets half_offset} {
     return [dict create OFFSET $offset LSB $lsb HALF_STEP [expr {$half_offset - $measured}]]
 }
 
+# where the comparator's ramp must go, from DEC read high (1) or low (0) at
+# the ramp's foot, top and end: 0 when DEC switched both ways within it, -1
+# when DEC was high throughout, so the offset lies below, and 1 when it was low
+proc fit::ramp_move {foot top end} {
+    set levels ""
+    foreach name {foot top end} {
+        set value [set $name]
+        if {![string is double -strict $value] || ($value != 0.0 && $value != 1.0)} {
+            return -code error "DEC at the ramp's $name is neither 0 nor 1: '$value'"
+        }
+        append levels [expr {$value == 1.0 ? 1 : 0}]
+    }
+    switch -- $levels {
+        010 { return 0 }
+        111 { return -1 }
+        000 { return 1 }
+    }
+    return -code error "DEC read $foot, $top and $end at the ramp's foot, top and end, which no offset gives"
+}
+
 # available power of a matched 100 ohm source with this peak pin voltage
 proc fit::dbm {amplitude} {
     return [expr {10.0 * log10($amplitude * $amplitude / 200.0 / 1e-3)}]

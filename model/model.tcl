@@ -5,6 +5,12 @@ source [file join $root model fit.tcl]
 namespace eval model {
     variable run
     variable benches [file join $::root model benches]
+
+    # The comparator's ramp spans 4.8 mV at its sources (4 mV at the pins).
+    # A step of 3.6 mV keeps adjacent ramps overlapping, and 8 steps reach
+    # more than 10 sigma of the comparator's offset.
+    variable ramp_step 3.6e-3
+    variable ramp_steps 8
 }
 
 proc model::write {name text} {
@@ -15,20 +21,50 @@ proc model::write {name text} {
 }
 
 # runs one deck of model/benches in the run folder; every name in wanted
-# must be printed as "name = value"
-proc model::spice {deck {wanted {}}} {
+# must be printed as "name = value", and those of optional are read if printed
+proc model::spice {deck {wanted {}} {optional {}}} {
     variable run
     variable benches
     file copy -force [file join $benches $deck.sp] [file join $run $deck.sp]
     set text [mixer::ngspice $run $deck.sp]
     set values [dict create]
-    foreach name $wanted {
+    foreach name [concat $wanted $optional] {
         if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
+            if {$name in $optional} {
+                continue
+            }
             return -code error "ngspice $deck.sp printed no $name"
         }
         dict set values $name [fit::number $name $value]
     }
     return $values
+}
+
+# comparator offset, with the ramp moved a step at a time towards an offset
+# that lies outside it
+proc model::comparator {} {
+    variable ramp_step
+    variable ramp_steps
+    set centre 0.0
+    set direction 0
+    for {set step 0} {$step <= $ramp_steps} {incr step} {
+        write operating.spice ".param ramp_centre=$centre\n"
+        set values [spice comparator {foot_high top_high end_high} {offset_mv}]
+        set move [fit::ramp_move {*}[dict values [dict filter $values key *_high]]]
+        if {$move == 0} {
+            if {![dict exists $values offset_mv]} {
+                return -code error "ngspice comparator.sp printed no offset_mv"
+            }
+            return [dict get $values offset_mv]
+        }
+        if {$direction != 0 && $move != $direction} {
+            return -code error "DEC turned back with the ramp centred on [expr {1e3 * $centre}] mV"
+        }
+        set direction $move
+        set centre [expr {$centre + $move * $ramp_step}]
+    }
+    set last [expr {1e3 * ($centre - $direction * $ramp_step)}]
+    return -code error "the comparator's offset lies beyond the ramp centred on $last mV at its sources"
 }
 
 proc model::raw {name} {
@@ -132,8 +168,7 @@ proc model::fit {} {
     dict set parameters ETA [fit::efficiency $conversion [dict get $parameters GM]]
 
     # comparator
-    set comparator [spice comparator {offset_mv}]
-    dict set parameters CMP_OFFSET [expr {1e-3 * [dict get $comparator offset_mv]}]
+    dict set parameters CMP_OFFSET [expr {1e-3 * [comparator]}]
     return $parameters
 }
 

@@ -137,4 +137,55 @@ test written-2 {comparator offset is judged against the LSB, a missing line fail
     list $moved [catch {fit::written_error $cut $values} message] $message
 } -result {1.000 1 {no SWING in the written parameters}}
 
+# DEC as ngspice prints it at the comparator ramp's foot, top and end
+test ramp-1 {DEC low, high and low is an offset inside the ramp, constant DEC moves it} -body {
+    list [fit::ramp_move 0.000000000e+00 1.000000000e+00 0.000000000e+00] \
+        [fit::ramp_move 1.000000000e+00 1.000000000e+00 1.000000000e+00] \
+        [fit::ramp_move 0 0 0]
+} -result {0 -1 1}
+
+test ramp-2 {a garbled or missing DEC level fails} -body {
+    list [catch {fit::ramp_move 0 nan 0} message] $message \
+        [catch {fit::ramp_move 0 1 {}}] [catch {fit::ramp_move 0 0.5 0}]
+} -result {1 {DEC at the ramp's top is neither 0 nor 1: 'nan'} 1 1}
+
+test ramp-3 {DEC that rises on the way down fails} -body {
+    fit::ramp_move 0 0 1
+} -returnCodes error -match glob -result {DEC read 0, 0 and 1*which no offset gives}
+
+# the ramp search of the model bench around a comparator of known offset,
+# with its deck replaced by the levels that DEC would show
+set previous [pwd]
+cd $root
+source [file join $root model model.tcl]
+cd $previous
+
+proc ramp_search {offset {printed 1}} {
+    set ::centres {}
+    proc model::write {name text} {
+        regexp {ramp_centre=(\S+)} $text -> ::centre
+        lappend ::centres [format %.1f [expr {1e3 * $::centre}]]
+    }
+    proc model::spice {deck wanted optional} [string map [list OFFSET $offset PRINTED $printed] {
+        set low [expr {$::centre - 2.4e-3}]
+        set high [expr {$::centre + 2.4e-3}]
+        set values [dict create foot_high [expr {OFFSET < $low}] \
+                        top_high [expr {OFFSET < $high}] end_high [expr {OFFSET < $low}]]
+        if {OFFSET >= $low && OFFSET <= $high && PRINTED} {
+            dict set values offset_mv [expr {1e3 * OFFSET}]
+        }
+        return $values
+    }]
+    list [model::comparator] $::centres
+}
+
+test ramp-4 {an offset below the ramp is found two steps down, one inside at once} -body {
+    list [ramp_search -6.5e-3] [ramp_search 1.0e-3]
+} -result {{-6.5 {0.0 -3.6 -7.2}} {1.0 0.0}}
+
+test ramp-5 {an offset beyond every step, or one never printed, fails} -body {
+    list [catch {ramp_search 0.1} message] $message \
+        [catch {ramp_search 1.0e-3 0} message] $message
+} -result {1 {the comparator's offset lies beyond the ramp centred on 28.8 mV at its sources} 1 {ngspice comparator.sp printed no offset_mv}}
+
 cleanupTests
