@@ -336,6 +336,11 @@ at 251 ns.
      - 1.857
      - 1.947
 
+The cal bench itself (`signoff sim signoff/cismix.toml cal --corner typical
+--samples 0`, extracted core) now gives offset_before_mv = 1.9471, as the
+copy did, and ends the search at code 31 after 15 cycles, with DONE at
+1761.2 ns.
+
 Comparator ramp of the model bench under mismatch
 -------------------------------------------------
 
