@@ -293,3 +293,75 @@ target. On the new parameters the logic bench still has no failure, with a
 worst residual of 2.196 mV against its bound of 2.23 mV (`tclsh
 rtl/logic.tcl logic`), so the search keeps 0.03 mV of margin at slow. The
 dac_step bench carries no comparator and does not see the added load.
+
+Trim code 000000 at the operating point
+---------------------------------------
+
+The operating point of the gain and cal decks read IFP - IFN = -97.4 mV on
+the extracted core (-97.7 mV on the schematic core) with mismatch off, and
+TRIM5 to TRIM0, DONE, HALF and CMP_EN all low. d_cosim sets every output to
+zero when it loads and does not run the model during the operating point or
+at time zero. Verilator's first evaluation comes with the first accepted time
+step, where sar_cal's reset gating gives code 100000, so TRIM5 rose at 1.1 ns
+(the d_cosim delay of 1 ns and half of the 200 ps bridge edge). Every bench
+therefore started from code 000000 instead of the reset code, and the IF
+outputs spent their first tens of nanoseconds settling from about -100 mV.
+
+The cosim wrapper now sends TRIM[5] inverted, and the netlist inverts it back
+at the d_cosim port (`~trim5_d`), so all zeros on the d_cosim outputs is the
+reset state (100000, DONE, HALF and CMP_EN low). The wrapper's first
+evaluation under reset then changes no output, and an event port inversion
+adds no delay, so the search keeps its timing. sar_cal itself is unchanged,
+and the logic bench and the reset test still pass.
+
+A copy of the gain and cal decks with an `op` and a print of the first time
+point (`signoff sim` on a scratch configuration, typical, extracted core)
+gives the figures below. The mean of IFP - IFN from 150 ns to 250 ns is the
+cal bench's offset_before_mv window, read on a copy of the cal deck that stops
+at 251 ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - before
+     - after
+   * - TRIM5 to TRIM0 at the operating point
+     - 000000
+     - 100000
+   * - IFP - IFN at the operating point and at 0+ (mV)
+     - -97.4
+     - 1.54
+   * - IFP - IFN from 150 ns to 250 ns, cal deck (mV)
+     - 1.857
+     - 1.947
+
+The cal bench itself (`signoff sim signoff/cismix.toml cal --corner typical
+--samples 0`, extracted core) now gives offset_before_mv = 1.9471, as the
+copy did, and ends the search at code 31 after 15 cycles, with DONE at
+1761.2 ns.
+
+Comparator ramp of the model bench under mismatch
+-------------------------------------------------
+
+The model bench failed at the comparator under mismatch (`signoff sim` at
+typical with two samples, on a scratch configuration that gives the model
+bench a row with samples). comparator.sp ramps the differential input by
+±2.4 mV at its sources, which is ±2.0 mV at the comparator's pins after the
+5 kΩ and 50 kΩ divider, about 1.5 sigma of the comparator's offset. Both
+samples had an offset below the ramp (-2.75 mV for sample 1 on a ramp of
+±8.3 mV), so DEC stayed high throughout, the edge measure found no rise and
+ngspice reported it as an error, which stopped the bench.
+
+The deck now reads DEC at the foot, top and end of the ramp before it
+measures the edges, and runs the edge measures only when DEC reads low, high
+and low there. When DEC is high or low throughout, model/model.tcl moves the
+ramp's centre by 3.6 mV towards the offset and runs the deck again, at most
+8 times, so adjacent ramps overlap and the search reaches about 26 mV at the
+pins. Any other pattern of DEC, a search that turns back and a search that
+runs out of steps stop the bench with an error. Without mismatch the ramp
+stays centred and the deck runs once, so the fitted figures at typical are
+unchanged (cmp_offset_mv = 0.0012, gain_db = 19.763, gain_error_db = 0.184,
+ip1db_dbm = -8.76). With two samples the bench now completes, with
+cmp_offset_mv of -2.808 mV and -2.169 mV, each found on the ramp moved one
+step down.
