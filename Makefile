@@ -30,6 +30,7 @@ include layout/layout.mk
 include runs/crossings.mk
 include runs/comparator.mk
 include runs/lo_start.mk
+include runs/cm_current.mk
 include runs/model.mk
 include runs/noise.mk
 include flow/flow.mk

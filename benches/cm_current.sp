@@ -32,7 +32,10 @@ let ibrf_ua = 1e6 * @m.xdut.xbias.xm7.msky130_fd_pr__pfet_01v8[id]
 let vcm = (v(ifp) + v(ifn)) / 2
 let cm_error_mv = 1000 * (vcm - v(xdut.vcmref))
 let vcmfb_v = v(xdut.vcmfb)
+* what the CMFB part would give each side with the outputs at VCMREF
 let need_ua = (cmfb_ua + fold_ua * (v(xdut.vcmref) / vcm - 1)) / 2
-print pair_ua fixed_ua cmfb_ua fold_ua ibrf_ua cm_error_mv vcmfb_v need_ua v(xdut.xcore.xgm.refd) v(xdut.xcore.dp) v(xdut.ibrf) v(xdut.vbp) v(xdut.vcas) v(xdut.vlo) v(xdut.xcore.xfold.scp) v(xdut.fp)
+let reference_vds = v(xdut.xcore.xgm.refd)
+let pair_vds = v(xdut.xcore.dp)
+print pair_ua fixed_ua cmfb_ua fold_ua ibrf_ua cm_error_mv vcmfb_v need_ua reference_vds pair_vds
 .endc
 .end
