@@ -24,12 +24,11 @@ cifn ifn 0 2p
 cif ifp ifn 2p
 rif ifp ifn 50k
 
-* four sigma of the common-mode current of the mismatch run into each
-* output; a positive current stands for a die whose fold sources give more
-* than their share, so the CMFB part must give less
-.param cm_sigma=16u
-iinjp 0 ifp {4 * cm_sigma}
-iinjn 0 ifn {4 * cm_sigma}
+* four sigma of the common-mode current of the mismatch run (make
+* cm-current) into each output; a positive current stands for a die whose
+* fold sources give more than their share, so the CMFB part must give less
+iinjp 0 ifp 0
+iinjn 0 ifn 0
 
 .control
 set num_threads=1
@@ -37,10 +36,11 @@ save v(ifp) v(ifn) v(vdd) v(xdut.vcmref) v(xdut.vcmfb) v(xdut.xcore.scp) v(xdut.
 set errors = ( )
 set lows = ( )
 set drops = ( )
+set sigma = 17e-6
 
 foreach sign 1 -1
-  alter iinjp dc = {$sign * 4 * 16e-6}
-  alter iinjn dc = {$sign * 4 * 16e-6}
+  alter iinjp dc = {$sign * 4 * $sigma}
+  alter iinjn dc = {$sign * 4 * $sigma}
 
   * lo at rest
   op
@@ -70,12 +70,30 @@ foreach sign 1 -1
   set drops = ( $drops $&drop_p_mv $&drop_n_mv )
 end
 
-compose errors values $errors
-compose lows values $lows
-compose drops values $drops
-let range_cm_error_mv = vecmax(abs(errors))
-let range_vcmfb_low_v = vecmin(lows)
-let range_cmfb_drop_mv = vecmin(drops)
+* worst of the four cases; compose would read a list with negative
+* numbers as one difference
+set worst_error = 0
+foreach value $errors
+  let magnitude = abs($value)
+  if magnitude > $worst_error
+    set worst_error = "$&magnitude"
+  end
+end
+set least_low = 1e9
+foreach value $lows
+  if $value < $least_low
+    set least_low = $value
+  end
+end
+set least_drop = 1e9
+foreach value $drops
+  if $value < $least_drop
+    set least_drop = $value
+  end
+end
+let range_cm_error_mv = $worst_error
+let range_vcmfb_low_v = $least_low
+let range_cmfb_drop_mv = $least_drop
 print range_cm_error_mv range_vcmfb_low_v range_cmfb_drop_mv
 .endc
 .end

@@ -570,9 +570,14 @@ Calibration
 
 RST_N must stay low until the supply, IREF and the LO are up and the IF
 outputs have settled, and the RF input must be silent from the release of
-RST_N until DONE rises. The cal bench applies the supply at its full value at
-time zero and releases RST_N at 255 ns, and the start-up bench finds the
-output common mode settled 2 µs after a 1 µs supply ramp. While RST_N is low
+RST_N until DONE rises. RST_N must be released at least 200 ns after the LO
+reaches its level. With the LO started from rest to 0 dBm at time zero, the
+IF common mode stays within 20 mV of VCMREF from 128 ns at fast, 129 ns at
+typical and 147 ns at slow, and from 156 ns at worst over 8 slow mismatch
+draws (`make lo-start`, extracted core, doc/common_mode.rst). The cal bench
+applies the supply at its full value and starts the LO at time zero and
+releases RST_N at 255 ns, and the start-up bench finds the output common mode
+settled 2 µs after a 1 µs supply ramp. While RST_N is low
 the trim code is 100000, DONE is low, the comparator clock is off and its SR
 latch is cleared. The release of RST_N is asynchronous to CLK and passes a
 two-stage synchroniser. The benches release it 5 ns before a falling CLK edge,

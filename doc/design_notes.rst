@@ -365,3 +365,31 @@ unchanged (cmp_offset_mv = 0.0012, gain_db = 19.763, gain_error_db = 0.184,
 ip1db_dbm = -8.76). With two samples the bench now completes, with
 cmp_offset_mv of -2.808 mV and -2.169 mV, each found on the ramp moved one
 step down.
+
+Common-mode loop at a rail in some dies
+---------------------------------------
+
+Two of the ten slow calibration samples of CI (4 and 7) started with the OTA
+output VCMFB at VDD and took about a microsecond to come down, so the IF
+common mode sat about 175 mV under VCMREF until after the first decisions of
+the search. `signoff sim signoff/cismix.toml startup --corner slow --samples
+8` gave 40.9 mV and 44.9 mV of common-mode error in those two dies against
+the start-up row's 20 mV, and 0.178 V and 0.153 V of OTA output margin
+against 0.2 V. The rows themselves run without mismatch, so CI passed.
+
+The cause was the RF pair's mirror. The pair copied an 8/0.15 µm reference
+in its own row, fed from a PMOS mirror of IREF, and the operating point over
+200 draws at slow (`make cm-current` on that core) gave a sigma of 59 µA in
+the pair current and 29 µA a side in the current that the CMFB part must
+supply, against a CMFB part that carried about 30 µA at rest at slow and
+cut off at a VCMFB of about 0.66 V. In 44 of the 200 draws the OTA output
+ended within 0.2 V of VDD.
+
+The reference is now a pair-sized device (24/0.15 µm) in the pair's
+common-centroid row, fed from units of the VBP diode like the fixed part of
+the fold sources, so that the bias errors cancel between the pair and the
+fixed part. The CMFB part became an lvt device with about twice the range,
+and the fixed part lost four units a side to centre the operating point. The
+sigma is now 15.0 µA a side at slow, and the range rows hold four sigma
+injected at every corner at both temperature ends. doc/common_mode.rst gives
+the runs.

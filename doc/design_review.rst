@@ -496,3 +496,126 @@ simulate the sign-off's own extraction.
      - Met. The merged extraction halves a gain run (97 s against 224 s)
        with the same gain to 0.001 dB, and the CI run used 137 CPU
        minutes against the budget of about 180.
+
+Fourth round
+------------
+
+The repaired IP was run over mismatch draws and its waveforms were read node
+by node, and the plan of the repairs was read again before the work started
+(R42 to R46). R45 belongs to the IIP2 trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 22 10
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - R37
+     - high
+     - In 2 of the 10 slow calibration dies the OTA output started at VDD
+       and slewed for about 1 µs, so the IF common mode sat about 175 mV
+       under VCMREF through the gain window and the first decisions. The
+       same dies missed the start-up rows (40.9 and 44.9 mV, OTA margin
+       0.178 and 0.153 V), which run without mismatch.
+     - As R42 to R44: the pair-current spread cut at its source, the CMFB
+       part's range sized for four sigma, rows with the current injected
+       and rows over every calibration sample.
+     - `signoff sim signoff/cismix.toml startup --corner slow --samples 8`
+       and the same for gain; cm_range rows; cal_cm_release, cal_cm_done,
+       cal_ota_low and cal_cmfb_on rows.
+     - Met. After the repair the start-up error is at most 4.1 mV and the
+       OTA output at least 0.75 V from either rail in the 8 slow draws, and
+       the gain case keeps it 0.66 V from VSS and 0.85 V from VDD with the
+       LO running (extracted core). doc/common_mode.rst.
+   * - R38
+     - medium
+     - The LO at the RF pins was read on the mismatch-free netlist, the
+       floor of a symmetric circuit (-139 to -143 dBm), while mismatch
+       draws read -92 to -125 dBm.
+     - The lo_at_rf row runs over 10 samples at every corner from
+       benches/lo_leak.sp, the LO alone with a window of 490 LO periods
+       after the loop has settled.
+     - lo_at_rf row of signoff/mixer_core.toml.
+     - Met. -91.2 dBm at worst (slow) against -85 dBm before the core's
+       repair, and the mismatch-free core reads -141 dBm.
+   * - R39
+     - medium
+     - The core's current table was typed by hand, and the current-density
+       check reads it, so a change of bias could leave it stale.
+     - layout/branch_currents.tcl reads every branch of the table from an
+       operating point of the extracted core at fast, 85 °C and 1.98 V,
+       with VCMFB at VSS, at both ends of the trim code, and the table is
+       set about a tenth above it.
+     - current_table row of signoff/mixer_core.toml.
+     - Met. 0.922 at worst (pair_drain).
+   * - R40
+     - low
+     - decision_error's reason quoted the comparator's sigma before its
+       charge return, so the bound read as twice a sigma that no longer
+       held.
+     - The bound stays at 3.8 mV, about three times the present worst
+       sigma of 1.29 mV, and the reason says so.
+     - decision_error row.
+     - Met.
+   * - R41
+     - low
+     - The datasheet's plots and the core's margins predated the repairs,
+       and the model bench failed its comparator measure under mismatch.
+     - Plots remade, `make margins` rerun, and the comparator ramp of the
+       model bench moved towards an offset outside it.
+     - `make plots`, `make margins`, the model bench with samples on a
+       scratch configuration.
+     - Met. doc/design_notes.rst (comparator ramp of the model bench).
+   * - R42
+     - high
+     - The spread of R37 came from the pair's 8/0.15 µm reference. Over
+       200 slow draws the pair current had a sigma of 59 µA and the current
+       that the CMFB part must supply 29.2 µA a side, against about 30 µA
+       that it carried at rest.
+     - A 24/0.15 µm reference in the pair's common-centroid row, fed from
+       units of the VBP diode like the fixed part of the fold sources, so
+       that the bias errors cancel between the two.
+     - `make cm-current`, 200 draws at each corner.
+     - Met. 14.2, 15.0 and 13.7 µA a side at typical, slow and fast.
+   * - R43
+     - medium
+     - A five-transistor OTA cannot slew from a rail several times faster
+       and keep its phase margin, and a nominal slow die moved VCMFB about
+       0.17 V when the LO started, about 250 ns against the release at
+       255 ns.
+     - No die may reach a rail. The release time is taken from a measured
+       LO-start step and stated in the datasheet.
+     - `make lo-start`, every corner and 8 slow draws.
+     - Met. The common mode settles within 20 mV in 128 to 156 ns, so the
+       release stays at 255 ns and the datasheet asks for 200 ns.
+   * - R44
+     - medium
+     - Rows on the calibration samples show failure, not margin, and
+       defend only the most extreme of ten fixed draws, never at fast and
+       cold or slow and hot.
+     - A deterministic row at six points with four sigma of common-mode
+       current injected in both signs, LO at rest and LO running, the rows
+       on the calibration samples kept as a cross-check.
+     - cm_range_error, cm_range_ota_low and cm_range_cmfb_on rows.
+     - Met. With 4 × 17 µA, at most 8.8 mV of error (fast, 85 °C), VCMFB at least 0.58 V
+       and the CMFB part at least 28 mV on (slow, -40 °C).
+   * - R45
+     - high
+     - An IIP2 trim that splits the quad's gate bias opens a noise and
+       offset path that the plan took as cancelled.
+     - The gates are biased through about 1 to 2 kΩ, and the noise bench
+       counts the split nets' noise.
+     - The IIP2 study and its noise row.
+     - Open. The IIP2 trim is not built.
+   * - R46
+     - medium
+     - Rows bounded on today's fixed draws fail a working design when
+       later work redraws them.
+     - Worst-of-ten bounds lie at three sigma or more of the recorded
+       spread, and each row's reason states the sigma that it rests on.
+     - The new rows of this round and decision_error.
+     - Met for the rows of this round.

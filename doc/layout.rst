@@ -12,7 +12,8 @@ Arrangement
 
 The VSS rail (metal2, 1 µm) runs along the bottom edge, with the 100 Ω
 termination, the RF pins and IBRF above it. The DC blocks sit either side of
-the RF pair and its mirror, with the gate bias resistors between them. A
+the row that holds the RF pair and its mirror reference, with the gate bias
+resistors and R4 between them. A
 shield row separates the DC blocks from the LO couplers, which sit either side
 of the quad row and its two LO bias resistors. Above the quad come the CM
 sense resistors, the loads, the cascode row and the source row (M7, M8, M11
@@ -59,12 +60,17 @@ and M12), and the CMFB degeneration resistors under the VDD rail (metal4,
 Matching
 --------
 
-The pair M1 and M2 is common-centroid with end dummies. The quad repeats
+The pair M1 and M2 and the mirror reference M3 of rf_gm share one row of 34
+fingers, A BB AA CC BB AA CC BB CC CC AA CC BB AA CC BB AA B with A for M1, B
+for M2 and C for the reference, and an all-VSS dummy device at each end. Read
+from the other end the row swaps A and B and keeps C, so the three centroids
+coincide, and the reference sees the same gradients as the pair that copies
+it. The quad repeats
 M3 M5 M6 M4 M4 M6 M5 M3 five times in one row with a dummy pair at each end,
 and its gate contacts alternate between the top and the bottom of the row, so
 each LO phase is contacted on both sides and has one near and one far gate
-track. M7 and M8 are interdigitated in two halves with M11 and M12 between
-them, the cascodes are interdigitated, and the loads and sense resistors are
+track. M7 and M8 are interdigitated in two halves with M11 and M12
+(pfet_01v8_lvt, as M11 M12 M11 in fingers of 16 µm) between them, the cascodes are interdigitated, and the loads and sense resistors are
 interleaved between dummies.
 
 The quad centroids were read from the device coordinates of the sign-off's
@@ -99,9 +105,13 @@ Current density
 
 The sign-off checks no current density, so the script sizes every via array
 and strap on a DC path from a table of branch currents at its top. The
-currents are those of the schematic operating point at the fast corner
-(1.98 V, 85 °C, resistors low), where the pair and the fold sources carry the
-most. A cut count or strap width is the branch current times a margin of 1.5
+currents lie about a tenth above those that layout/branch_currents.tcl reads
+from an operating point of the extracted core at the fast corner (1.98 V,
+85 °C, resistors low), where the pair and the fold sources carry the most,
+with VCMFB at VSS so that the CMFB part carries its most, at trim codes
+000000 and 111111 (`signoff sim signoff/mixer_core.toml current_table
+--corner fast`). The row current_table fails when any branch reads more than
+its entry. A cut count or strap width is the branch current times a margin of 1.5
 over the kit's average DC limit at 90 °C (technology LEF of sky130_fd_sc_hd):
 0.36 mA per mcon, 0.29 mA per via1, 0.48 mA per via2 or via3, 2.8 mA/µm of
 metal1 or metal2 and 6.8 mA/µm of metal3 or metal4.
@@ -110,57 +120,70 @@ metal1 or metal2 and 6.8 mA/µm of metal3 or metal4.
    :header-rows: 1
 
    * - Branch
-     - Current (mA)
+     - Table (mA)
+     - Read (mA)
      - Path
      - Worst ratio
    * - pair_drain
      - 0.54
+     - 0.498
      - DP and DN risers (metal3) and their via2 arrays at the pair and the quad
      - 0.56
    * - pair_source
-     - 0.54
-     - the pair's VSS track (metal2, 0.44 µm) at each end
-     - 0.44
+     - 0.85
+     - 0.764
+     - the VSS track (metal2, 0.46 µm) of the pair and its reference, at each end
+     - 0.66
    * - vss_trunk
-     - 0.64
-     - metal2 trunks (0.6 µm) from the pair and mirror tracks to the rail
-     - 0.38
+     - 0.85
+     - 0.764
+     - metal2 trunks (0.6 µm) from the row's VSS track to the rail
+     - 0.51
    * - mirror
-     - 0.20
-     - IBRF through R4 to M3, via arrays at both resistor heads
-     - 0.42
+     - 0.58
+     - 0.532
+     - IBRF through R4 to the reference, via arrays at both resistor heads
+     - 0.67
    * - quad_drain
-     - 0.54
-     - via2 arrays on the quad's FP and FN tracks
-     - 0.56
+     - 0.55
+     - 0.502
+     - via2 arrays on the quad's FP and FN tracks and the risers up to the cascode row
+     - 0.57
    * - fold_source
-     - 0.72
-     - FP and FN risers (metal3) and their via2 arrays on the source row
-     - 0.75
+     - 0.90
+     - 0.823
+     - FP and FN risers (metal3) from the cascode row to the source row, and their via2 arrays
+     - 0.62
    * - cascode
-     - 0.21
-     - taps on the cascode row's FP, FN, IFP and IFN tracks
-     - 0.44
-   * - load
-     - 0.21
-     - IF risers, the via arrays of both load heads and their VSS straps
-     - 0.44
-   * - cmfb
-     - 0.12
-     - degeneration resistor heads and straps to SCP, SCN and VDD
-     - 0.41
-   * - vdd_strap
-     - 0.72
-     - four metal4 straps (1 µm) with 2 × 2 via3 and via2 arrays on both VDD tracks of the source row
      - 0.38
+     - 0.343
+     - taps on the cascode row's IFP and IFN tracks
+     - 0.40
+   * - load
+     - 0.38
+     - 0.343
+     - IF risers, the via arrays of both load heads and their VSS straps
+     - 0.66
+   * - cmfb
+     - 0.34
+     - 0.309
+     - degeneration resistor heads and straps to SCP, SCN and VDD
+     - 0.59
+   * - vdd_strap
+     - 0.90
+     - 0.817
+     - four metal4 straps (1 µm) with 2 × 2 via3 and via2 arrays on both VDD tracks of the source row
+     - 0.47
    * - vdd_rail
-     - 1.43
+     - 1.80
+     - 1.634
      - VDD rail (metal4, 2 µm)
-     - 0.11
+     - 0.13
    * - vss_rail
-     - 1.67
-     - VSS rail (metal2, 1 µm)
-     - 0.60
+     - 2.40
+     - 2.200
+     - VSS rail (metal2, 1.29 µm)
+     - 0.66
 
 layout/current_density.py reads the built GDS, the paths list and the table,
 and prints for each branch its worst ratio of current to capacity and the
@@ -173,16 +196,19 @@ the list or the table cannot be read, when a listed array or strap has no
 cut or metal, or, under the sign-off, when the netlist that the sign-off
 simulates holds no subcircuit of the GDS's top cell. It covers the paths in the list. The per-finger tracks of the
 rows are not listed, because each of their cuts carries the current of one or
-two fingers (0.1 mA or less). The worst figure is 0.75 (the current_density
+two fingers (0.1 mA or less). The worst figure is 0.67 (the current_density
 bench of signoff/mixer_core.toml, bound 1.0 by the row of the same name), at
-the quad end of a fold riser, whose two cuts carry 0.54 mA but are judged
-against the riser's 0.72 mA. The same table applied by hand to the earlier
+the via1 array on the IBRF head of R4. The fold riser is listed as two
+straps, quad_drain below the cascode tap and fold_source above it, and the
+cascode tap is sized for fold_source, because the check judges the cuts at a
+strap's end against the strap's current. The same table applied by hand to the earlier
 layout, which drew every via as one cut, gives 1.86 for the pair's sources
 (0.54 mA through one via1 into the ring on each side) and 1.50 for the fold
 nodes' taps on the source row.
 
 The planted fault fold_tap_single_cut draws the fold nodes' taps on the source
-row as single via2 cuts again, which reads 1.50 and misses the row
+row as single via2 cuts again, which puts the table's 0.90 mA through a cut
+rated for 0.48 mA and misses the row
 (`signoff sim signoff/mixer_core.toml current_density` in a copy of the
 project with the patch applied and `make layout` run).
 

@@ -135,7 +135,7 @@ never committed. doc/mixer_core.png is a plot of it, written by layout/plot.py
 ![drawn core](doc/mixer_core.png)
 
 The RF pins, the termination and the VSS rail sit at the bottom edge, with
-the pair and its mirror between the DC blocks. A row of VSS-tied shields
+the pair and its mirror reference in one row between the DC blocks. A row of VSS-tied shields
 separates the DC blocks from the LO couplers, which sit either side of the
 quad. Above the quad come the sense and load resistors, the cascode row, the
 source row of M7, M8, M11 and M12 and, under the VDD rail at the top edge,
@@ -146,11 +146,10 @@ the current table and the runs behind the figures of this section.
 
 | devices | arrangement |
 |---|---|
-| M1, M2 | one row of 22 fingers as A BB AA … AA B, so that the row read from the other end swaps the two devices, with an all-VSS dummy device at each end. With 11 fingers each their centroids lie 0.05 µm apart. Their sources run on their own metal2 trunks to the VSS rail. |
-| M3 of rf_gm | four fingers in the row below the pair, with a dummy finger at each end |
+| M1, M2 and the reference M3 of rf_gm | one row of 34 fingers as A BB AA CC BB AA CC BB CC CC AA CC BB AA CC BB AA B (A is M1, B is M2, C the reference), so that the row read from the other end swaps M1 and M2 and keeps the reference, with an all-VSS dummy device at each end. M1 and M2 have 11 fingers each and the reference 12, and the three centroids coincide. Their sources share one metal2 track that runs to its own VSS trunks at both ends. |
 | M3 to M6 of lo_quad | one row of 40 fingers as M3 M5 M6 M4 M4 M6 M5 M3 repeated five times, with a dummy pair at each end. The gate contacts alternate between the top and the bottom of the row, so each LO phase is contacted on both sides. The four centroids coincide (-0.075 µm each, read from the extraction, where a finger's place is the corner of its gate). |
 | M7, M8 | ABBA units of two fingers in two halves of the row, with a dummy finger at each end, fed from VDD through four metal4 straps with via arrays |
-| M11, M12 | M11 M12 M12 M11 between the two halves |
+| M11, M12 | pfet_01v8_lvt, three, six and three fingers of 16 µm as M11 M12 M11 between the two halves, apart from the regular devices by their implant |
 | M9, M10 | units of six fingers as ABBAABBAABBA, with a dummy device at each end |
 | R1 (termination) | three parallel strips of 5.73 µm by 4.0 µm, so that the body is 80 % of the 100 Ω |
 | R3, R4 and R5, R6 | each pair between two dummy bodies tied to VSS |
@@ -160,9 +159,14 @@ currents at the fast corner and 85 °C at the top of layout/mixer_core.tcl,
 with a margin of 1.5 over the kit's average DC limits at 90 °C. The sign-off
 checks no current density, so layout/current_density.py reads the built GDS
 and prints the worst ratio of a branch's current to the capacity of a cut
-cluster or strap on its path. It reads 0.75, at the quad end of a fold riser
-(bench current_density of signoff/mixer_core.toml, row current_density at
-most 1.0). A shield of metal1 to metal4 over a substrate tap between each LO
+cluster or strap on its path. It reads 0.67, at the reference's via1 on the
+IBRF side of R4 (bench current_density of signoff/mixer_core.toml, row
+current_density at most 1.0). The table itself is checked against the
+extracted core: layout/branch_currents.tcl reads every branch from an
+operating point at the fast corner, 85 °C and 1.98 V with VCMFB at VSS, so
+that the CMFB part carries its most, at both ends of the trim code, and the
+row current_table holds the ratio of the read current to the table entry at
+1.0 or less. A shield of metal1 to metal4 over a substrate tap between each LO
 coupler and its DC block, and VLO joined above the quad away from every RF
 net, leave no LO-to-RF coupling capacitance in the extraction.
 
@@ -171,7 +175,7 @@ The benches simulate the core from the project's own extraction
 the flat layout with capacitance only (layout/extract.tcl), and
 layout/merge_fingers.tcl merges each set of fingers with the same terminals
 into one device with nf and the total width, never m, so that each device
-keeps its own mismatch draw. The 242 fingers become 17 devices, with every
+keeps its own mismatch draw. The 224 fingers become 17 devices, with every
 coupling capacitor kept, and the sign-off holds the result to LVS and to at
 least half of Magic's own capacitance. At typical the gain case reads
 19.700 dB on the merged netlist against 19.699 dB on the sign-off's
@@ -180,12 +184,16 @@ time against 224 s (`signoff sim signoff/cismix.toml gain --corner typical`
 on each, before the layout repairs).
 
 signoff/mixer_core.toml (kind analog) requires zero DRC errors in KLayout's
-deck and in Magic's full rules, an LVS match in netgen, and three rows. The
+deck and in Magic's full rules, an LVS match in netgen, and four rows. The
 locked row core_gain asks for a conversion gain of the whole mixer with the
 extracted core (benches/core_gain.sp, the gain case of benches/gain.sp with
 mixer_core from the layout) of at least 12 dB at every corner at -40 °C and
-85 °C. The project's own rows bound current_density at 1.0 and lo_at_rf at
--85 dBm. Its planted faults are quad_lo_swapped
+85 °C. The project's own rows bound current_density and current_table at
+1.0 and lo_at_rf at -85 dBm. lo_at_rf is the LO tone across RFP-RFN into
+100 Ω with the LO alone (benches/lo_leak.sp, a DFT over 490 LO periods
+after the loop has settled), over 10 mismatch samples at every corner,
+because the leak that remains after the shields is set by the mismatch of
+the quad and the pair. Its planted faults are quad_lo_swapped
 (tests/faults/quad_lo_swapped.patch), which gives both fingers of M6 in every
 group of eight the GLN phase, and fold_tap_single_cut
 (tests/faults/fold_tap_single_cut.patch). In the CI run of `signoff run
