@@ -85,7 +85,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} -20 200 0 0 {name=l26 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 170 0 1 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 200 0 1 {name=l28 sig_type=std_logic lab=VDD}
-T {190 uA to rf_gm mirror} -60 245 0 0 0.2 0.2 {}
+T {26 VBP units, 0.5 mA to the rf_gm reference} -60 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 200 0 0 {name=M8 W=8 L=1 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

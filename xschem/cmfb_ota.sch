@@ -67,4 +67,4 @@ T {wide for low Vdsat with inputs at 0.81 V} 170 80 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -50 0 0 {name=C1 model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
 C {lab_pin.sym} 350 -80 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 350 -20 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {7.3 pF, dominant pole of the CM loop, 45 deg needs it at fast and cold} 420 -70 0 0 0.15 0.15 {}
+T {8.8 pF, dominant pole of the CM loop, 55 deg at typical and cold} 420 -70 0 0 0.15 0.15 {}

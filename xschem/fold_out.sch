@@ -23,7 +23,7 @@ C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=FP}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {fixed part, 30 units of VBP diode} -60 45 0 0 0.2 0.2 {}
+T {fixed part, 26 units of VBP diode} -60 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 220 0 0 0 {name=M8 W=416 L=1 nf=26 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -33,7 +33,7 @@ C {lab_pin.sym} 240 30 0 1 {name=l5 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 240 -30 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {fixed part, 30 units of VBP diode} 160 45 0 0 0.2 0.2 {}
+T {fixed part, 26 units of VBP diode} 160 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 440 0 0 0 {name=M11 W=96 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -43,7 +43,7 @@ C {lab_pin.sym} 460 30 0 1 {name=l9 sig_type=std_logic lab=FP}
 C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 460 -30 0 1 {name=l11 sig_type=std_logic lab=SCP}
 C {lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=VDD}
-T {cmfb part} 380 45 0 0 0.2 0.2 {}
+T {cmfb part, lvt for range at slow} 380 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 660 0 0 0 {name=M12 W=96 L=0.35 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -53,17 +53,17 @@ C {lab_pin.sym} 680 30 0 1 {name=l13 sig_type=std_logic lab=FN}
 C {lab_pin.sym} 640 0 0 0 {name=l14 sig_type=std_logic lab=VCMFB}
 C {lab_pin.sym} 680 -30 0 1 {name=l15 sig_type=std_logic lab=SCN}
 C {lab_pin.sym} 680 0 0 1 {name=l16 sig_type=std_logic lab=VDD}
-T {cmfb part} 600 45 0 0 0.2 0.2 {}
+T {cmfb part, lvt for range at slow} 600 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 880 0 0 0 {name=R1 W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 880 -30 0 1 {name=l17 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 30 0 1 {name=l18 sig_type=std_logic lab=SCP}
 C {lab_pin.sym} 860 0 0 0 {name=l19 sig_type=std_logic lab=VSS}
-T {degeneration, gm about 0.3 mS} 820 45 0 0 0.2 0.2 {}
+T {degeneration, about 1 kohm} 820 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1100 0 0 0 {name=R2 W=1.41 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 -30 0 1 {name=l20 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1100 30 0 1 {name=l21 sig_type=std_logic lab=SCN}
 C {lab_pin.sym} 1080 0 0 0 {name=l22 sig_type=std_logic lab=VSS}
-T {degeneration, gm about 0.3 mS} 1040 45 0 0 0.2 0.2 {}
+T {degeneration, about 1 kohm} 1040 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 200 0 0 {name=M9 W=216 L=0.35 nf=36 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

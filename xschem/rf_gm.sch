@@ -62,7 +62,7 @@ C {lab_pin.sym} 1120 -30 0 1 {name=l16 sig_type=std_logic lab=REFD}
 C {lab_pin.sym} 1080 0 0 0 {name=l17 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} 1120 30 0 1 {name=l18 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 0 0 1 {name=l19 sig_type=std_logic lab=VSS}
-T {4 fingers of M1, same model bin} 1040 45 0 0 0.2 0.2 {}
+T {reference, one pair device and a finger, in the pair row} 1040 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 200 0 0 {name=R4 W=1.41 L=3.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l20 sig_type=std_logic lab=IBRF}
 C {lab_pin.sym} 0 230 0 1 {name=l21 sig_type=std_logic lab=REFD}
