@@ -146,6 +146,46 @@ voltage falls to about 0.15 V. The least drop, 28 mV (about 25 µA), is at
 +4σ with the LO at rest at slow and -40 °C, the end of the range nearest
 cut-off.
 
+Start-up and gain over mismatch
+-------------------------------
+
+The start-up and gain rows run without mismatch in CI, so both benches were
+run over the first 8 draws at slow (`signoff sim signoff/cismix.toml startup
+--corner slow --samples 8` and the same for gain), before and after the
+repair, on the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, worst of the 8 draws
+     - before
+     - after
+     - row
+   * - start-up common-mode error (mV)
+     - 44.9 (draw 7), 40.9 (draw 4)
+     - 4.1
+     - at most 20
+   * - start-up OTA output from VDD (V)
+     - 0.153 (draw 7), 0.178 (draw 4)
+     - 0.75
+     - at least 0.2
+   * - start-up OTA output from VSS (V)
+     - 0.40
+     - 0.77
+     - at least 0.2
+   * - gain window OTA output from VSS, LO running (V)
+     - not run
+     - 0.66
+     - at least 0.2
+   * - gain window OTA output from VDD, LO running (V)
+     - not run
+     - 0.85
+     - at least 0.2
+   * - conversion gain (dB)
+     - not run
+     - 20.63 to 21.23
+     - at least 12
+
 Calibration samples
 -------------------
 

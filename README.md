@@ -270,6 +270,7 @@ failing item is listed in signoff/pending.
 | `make crossings` | runs the block benches at the corner crossings of runs/crossings.toml |
 | `make comparator-offset` | runs strongarm alone for 10 seeds at each corner (runs/comparator.toml) |
 | `make lo-start` | starts the LO from rest with RST_N held low, at every corner and for 8 seeds at slow, and prints when the IF common mode settles (runs/lo_start.toml) |
+| `make cm-current` | takes the operating point of the schematic core for 200 seeds at each corner and prints the spread of the current that the CMFB part must supply, and the same for 20 seeds at slow with the LO running (runs/cm_current.toml, doc/common_mode.rst) |
 | `make logic` | runs the logic bench and the reset test of sar_cal in Icarus |
 | `make flow` | runs sar_cal through the OpenROAD flow (flow/logic_flow.tcl) |
 | `make compression` | fits the model at slow and compares its gain at -15 and -10 dBm with the transistors (runs/compression.toml) |
@@ -295,5 +296,7 @@ CPU time of the sign-off runs. doc/datasheet.rst is the datasheet,
 doc/model.rst describes the real-number model, its fit and the compression
 check, doc/logic_bench.rst the logic bench and the reset test,
 doc/logic_flow.rst the OpenROAD flow of sar_cal, doc/layout.rst the drawn
-core with its current table, grounds and LO shields, and doc/noise.rst the
+core with its current table, grounds and LO shields, doc/common_mode.rst the
+output common-mode loop, its range over mismatch and its release time, and
+doc/noise.rst the
 noise estimate and its cross-check.
