@@ -353,12 +353,12 @@ its own temperature and at -40 °C and 85 °C:
    signoff sim signoff/cismix.toml margins --schematic --corner fast --at temp=-40,85
 
 The logs are left in build/margins/ and the figures in
-build/margins/figures.txt. The runs below and those of the crossings were made
-while rf_gm and lo_quad still carried 10 fF wire estimates on their inner
-nets, which the drawn core has since replaced. Those capacitors do not move
-the operating point, and at typical and 85 °C the schematic gain without them
-is 19.3 dB. The crossings' figures come from the margins runs
-of `make crossings` above.
+build/margins/figures.txt. The table below gives those runs of the present
+core. They come from the schematic, the xschem leaves of the core with no wire
+estimates, because the margins bench places none. The gain is the schematic
+gain of the margins bench, which runs the same gain case as the gain bench.
+At typical and 27 °C it reads 19.42 dB, against 19.29 dB from the gain bench
+on the merged extraction of the core (the gain run of `make plots`).
 
 .. list-table::
    :header-rows: 1
@@ -372,91 +372,65 @@ of `make crossings` above.
      - M9 (V)
    * - typical
      - 27 °C
-     - 19.61
-     - 0.165
-     - 0.165
-     - 0.221
-     - 0.305
-   * - typical
-     - -40 °C
-     - 20.40
-     - 0.183
-     - 0.183
-     - 0.223
-     - 0.347
-   * - typical
-     - 85 °C
-     - 19.13
-     - 0.152
-     - 0.152
-     - 0.226
-     - 0.263
-   * - slow
-     - -40 °C
-     - 21.01
-     - 0.180
-     - 0.180
-     - 0.244
-     - 0.229
-   * - slow
-     - 85 °C
-     - 19.54
-     - 0.150
-     - 0.150
-     - 0.252
-     - 0.145
-   * - fast
-     - -40 °C
      - 19.42
-     - 0.197
-     - 0.197
-     - 0.192
-     - 0.477
+     - 0.162
+     - 0.162
+     - 0.223
+     - 0.302
+   * - typical
+     - -40 °C
+     - 20.30
+     - 0.180
+     - 0.180
+     - 0.225
+     - 0.343
+   * - typical
+     - 85 °C
+     - 18.90
+     - 0.148
+     - 0.148
+     - 0.228
+     - 0.261
+   * - slow
+     - -40 °C
+     - 20.91
+     - 0.179
+     - 0.179
+     - 0.245
+     - 0.226
+   * - slow
+     - 85 °C
+     - 19.42
+     - 0.145
+     - 0.145
+     - 0.254
+     - 0.142
+   * - fast
+     - -40 °C
+     - 19.15
+     - 0.193
+     - 0.193
+     - 0.194
+     - 0.474
    * - fast
      - 85 °C
-     - 18.13
-     - 0.164
-     - 0.164
-     - 0.190
-     - 0.394
-   * - slow_cold
-     - -40 °C
-     - 21.01
-     - 0.180
-     - 0.180
-     - 0.244
-     - 0.229
-   * - fast_hot_low
-     - 85 °C
-     - 17.80
-     - 0.133
-     - 0.133
-     - 0.181
-     - 0.227
-   * - slow_passives_low
-     - -40 °C
-     - 18.42
-     - 0.132
-     - 0.132
-     - 0.140
-     - 0.362
-   * - fast_passives_high
-     - 85 °C
-     - 20.71
-     - 0.212
-     - 0.212
-     - 0.321
-     - 0.241
+     - 17.71
+     - 0.160
+     - 0.160
+     - 0.192
+     - 0.392
 
-Every margin is above 0 V. The least is M9 at the slow corner and 85 °C
-(0.145 V). From -40 °C to 85 °C at the slow corner, M9's Vth falls from
-0.673 V to 0.437 V while VCAS rises only from 0.507 V to 0.667 V, so the fold
-node falls from 1.192 V to 1.137 V and takes M9's Vsd down with it. These bias
-points come from
+Every margin is above 0 V. The least of the pair is 0.145 V at the slow corner
+and 85 °C, that of M7 is 0.192 V at the fast corner and 85 °C, and the least
+of all is M9 at the slow corner and 85 °C (0.142 V). From -40 °C to 85 °C at
+the slow corner, M9's Vth falls from 0.673 V to 0.437 V while VCAS rises only
+from 0.507 V to 0.667 V, so the fold node falls from 1.193 V to 1.137 V and
+takes M9's Vsd down with it. These bias points come from
 
 .. code-block:: text
 
-   signoff sim runs/crossings.toml bias_points --schematic --corner slow_cold -D crossing=slow_cold --at temp=85
+   signoff sim runs/crossings.toml bias_points --schematic --corner slow_cold -D crossing=slow_cold --at temp=-40,85
 
-and from the slow_cold run of `make crossings`. The gain in this table is the schematic gain of the margins bench,
-which is the same gain case as the gain bench.
+The margins of the four crossings in the results table above come from the
+margins runs of `make crossings`, which were made on the core before its
+present mirror and fold sources and were not repeated.

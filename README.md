@@ -114,13 +114,13 @@ taps on the source row drawn as single cuts) by current_density (1.5).
 signoff/pending, the list of unmet rows and parts not yet built, is empty.
 
 The core's own device margins need the schematic, because the extracted core
-renumbers its devices. `make margins` runs the gain case on the schematic at
-every corner and both temperature ends. The least Vds - Vdsat of M1 and M2
-over the LO period is 0.15 V and that of M7 and M9 is 0.145 V (M9 at slow,
-85 °C). The schematic gain was 19.3 dB at typical and 85 °C. These margins
-runs were made before the layout repairs and the comparator's charge return
-and were not repeated, and the CI run above gives 19.1 dB there with the
-merged extraction. doc/corner_crossings.rst gives these runs and the corner
+renumbers its devices. `make margins` runs the gain case on the schematic core,
+which carries no wire estimates in that bench, at every corner and both
+temperature ends. The least Vds - Vdsat of M1 and M2 over the LO period is
+0.145 V, at the slow corner and 85 °C, where the schematic gain is 19.42 dB.
+That of M7 is 0.192 V at the fast corner and 85 °C (17.71 dB), and that of M9
+is 0.142 V at the slow corner and 85 °C, the least of the four devices.
+doc/corner_crossings.rst gives every run of the target and the corner
 crossings.
 
 ## Layout
