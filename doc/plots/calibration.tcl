@@ -12,7 +12,6 @@ proc calibration::main {} {
     set half [expr {[lindex [raw::vector $data v(vdd)] end] / 2.0}]
 
     # The offset is averaged over five LO periods to remove the LO ripple.
-    # The start-up transient of the first 50 ns lies below the plotted range.
     set width [expr {5.0 / $lo_hz}]
     set end [lindex $time end]
     set count [expr {int(floor($end / $width))}]
@@ -65,7 +64,7 @@ set label 2 'DONE high, @DONE_NS@ ns' at @DONE@,graph 0.92 right offset -0.5,0 t
 set title 'differential IF offset and trim code'
 set format x ''
 set ylabel 'IFP - IFN (mV)'
-set yrange [-40:60]
+set yrange [-60:80]
 set ytics 20
 plot $offset using 1:2 with lines lw 1.5 lc rgb '#1f5fa8'
 
