@@ -668,12 +668,16 @@ DONE and TRIM are driven to VSS and VDD with 200 ps edges.
    code against time for mismatch sample 2 of the cal bench at the typical
    corner, extracted core (`signoff sim signoff/cismix.toml cal --corner
    typical --samples 2`, plotted by doc/plots/calibration.tcl). The offset is
-   -13.5 mV before trim and 1.65 mV after it, at code 36 after 15 cycles.
-   The start-up transient of the first 50 ns lies below the plotted range.
+   13.6 mV before trim and 1.60 mV after it, at code 28 after 15 cycles.
 
-Sample 1 of the same run ends at code 30 with 5.80 mV before trim and 1.43 mV
-after it. `signoff sim` takes two samples or more, and the second shows the
-larger search.
+The offset starts at about 74 mV when the LO starts at time zero and settles
+to 13.6 mV within about 200 ns, while the IF common mode dips from 0.89 V to
+0.73 V and returns (the LO-start step of doc/common_mode.rst). With the LO at
+rest all four switches conduct, and their threshold mismatch splits the
+pair's current between the fold nodes, so the offset at rest is not the
+offset in operation. Sample 1 of the
+same run ends at code 27 with 20.2 mV before trim and 1.68 mV after it.
+`signoff sim` takes two samples or more, and the second is plotted.
 
 Typical curves
 --------------
@@ -687,11 +691,12 @@ Typical curves
    model bench's transistor gain case on the schematic core at -30, -20,
    -15, -10 and -5 dBm.
 
-The transistors give 19.61 dB at -30 dBm, 19.58 dB at -20 dBm, 19.48 dB at
--15 dBm, 18.84 dB at -10 dBm and 15.74 dB at -5 dBm. The model's gain stays
-nearly flat until its clip at the fold current and the cascode headroom, so it
-compresses later and more sharply than the transistors, and it is 0.7 dB
-high at -10 dBm.
+The transistors give 19.26 dB at -30 dBm, 19.21 dB at -20 dBm, 19.07 dB at
+-15 dBm, 18.34 dB at -10 dBm and 15.51 dB at -5 dBm, and the model 19.25,
+19.24, 19.22, 18.56 and 14.48 dB. The model's gain stays nearly flat until its
+clip at the fold current and the cascode headroom, so it compresses later and
+more sharply than the transistors. Its input 1 dB compression point is
+-9.52 dBm against -9.85 dBm for the transistors.
 
 .. figure:: if_spectrum.png
 
@@ -703,11 +708,12 @@ high at -10 dBm.
 
 The window holds a whole number of periods of the IF, the RF and the LO, so
 every tone falls on a bin and no taper is applied. The waveform is resampled
-linearly onto 65536 points. The IF tone is -20.3 dBV rms. Its third harmonic
-is -110.5 dBV, 90 dB below it, and the DC bin reads -61.6 dBV (0.83 mV), the
-systematic offset at code 100000 with the logic held in reset and no
-mismatch. At the LO rate the outputs carry -93.8 dBV of LO and -122.9 dBV of
-RF, and at twice the LO rate -93.7 dBV at LO + RF and -114.1 dBV at 2·LO.
+linearly onto 65536 points. The IF tone is -20.8 dBV rms (19.29 dB of gain).
+Its third harmonic is -108.4 dBV, 87.7 dB below it, and the DC bin reads
+-54.7 dBV (1.84 mV), the systematic offset at code 100000 with the logic held
+in reset and no mismatch. At the LO rate the outputs carry -93.4 dBV of LO and
+-122.5 dBV of RF, and at twice the LO rate -94.3 dBV at LO + RF and
+-120.5 dBV at 2·LO.
 Levels below -200 dBV are not drawn.
 
 Layout
@@ -748,7 +754,7 @@ Plots
 `make plots` runs the cal bench, the gain bench and the gain curve at the
 typical corner, two at a time, and writes calibration.png, if_spectrum.png
 and gain_curve.png into doc/ from the run folders under build/signoff/. The
-three plots and the figures read from them above were made before the
-layout repairs of the core and the comparator's charge return, on the
-sign-off's one-finger extraction, and were not remade. The
-plots need gnuplot with its pngcairo terminal (Debian's gnuplot-nox).
+three plots and the figures read from them above come from the present
+design, with the repaired common-mode loop and the core from the project's
+merged extraction. The plots need gnuplot with its pngcairo terminal
+(Debian's gnuplot-nox).
