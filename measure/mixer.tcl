@@ -63,13 +63,8 @@ proc mixer::margins {data devices} {
     return $result
 }
 
-# offset before and after trim, search length and final code
-proc mixer::calibration {data} {
-    set time [raw::vector $data time]
-    set supply [lindex [raw::vector $data v(vdd)] end]
-    set half [expr {$supply / 2.0}]
-    set offset [differential $data v(ifp) v(ifn)]
-
+# times at which RST_N and DONE first rise through half the supply
+proc mixer::search_edges {data time half} {
     set release [lindex [signal::rising $time [raw::vector $data v(rst_n)] $half] 0]
     if {$release eq ""} {
         return -code error "RST_N never rises"
@@ -78,6 +73,17 @@ proc mixer::calibration {data} {
     if {$done eq ""} {
         return -code error "DONE never rises, the search did not finish"
     }
+    return [list $release $done]
+}
+
+# offset before and after trim, search length and final code
+proc mixer::calibration {data} {
+    set time [raw::vector $data time]
+    set supply [lindex [raw::vector $data v(vdd)] end]
+    set half [expr {$supply / 2.0}]
+    set offset [differential $data v(ifp) v(ifn)]
+
+    lassign [search_edges $data $time $half] release done
     set cycles 0
     foreach edge [signal::rising $time [raw::vector $data v(clk)] $half] {
         if {$edge > $release && $edge < $done} {
@@ -133,14 +139,7 @@ proc mixer::common_mode_loop {data {settle 10e-9}} {
     set drop_negative [signal::difference $supply [raw::vector $data v(xdut.xcore.scn)]]
     set stop [lindex $time end]
 
-    set release [lindex [signal::rising $time [raw::vector $data v(rst_n)] $half] 0]
-    if {$release eq ""} {
-        return -code error "RST_N never rises"
-    }
-    set done [lindex [signal::rising $time [raw::vector $data v(done)] $half] 0]
-    if {$done eq ""} {
-        return -code error "DONE never rises, the search did not finish"
-    }
+    lassign [search_edges $data $time $half] release done
     set after [lo_periods $stop 245]
     if {[lindex $after 0] < $done + 100e-9} {
         return -code error "the run ends [format %.1f [expr {1e9 * ($stop - $done)}]] ns after DONE, less than the 200 ns that the window after DONE needs"
