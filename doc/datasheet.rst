@@ -179,7 +179,7 @@ parameters fitted from block benches of the schematic at the same corner.
    * - CI
      - `signoff run signoff/cismix.toml` and `signoff run
        signoff/mixer_core.toml` in the CI run of a fresh clone at commit
-       ee94c92, read from their tables and run logs
+       eedeeb4, read from their tables and run logs
      - every corner; gain, core_gain, S11, CMFB, CM step and start-up rows
        also at -40 °C and 85 °C; calibration rows 10 samples at each corner;
        model, noise and dac_step at each corner's own temperature; the
@@ -188,6 +188,13 @@ parameters fitted from block benches of the schematic at the same corner.
      - `signoff sim runs/gain_curve.toml gain_curve --corner typical`
        (`make plots`)
      - typical
+   * - gain spread
+     - `signoff sim signoff/cismix.toml gain --samples 10 --corner
+       typical,slow,fast`, the CI's ten draws
+     - every corner at its own temperature, 10 samples
+   * - LO start
+     - `make lo-start` (runs/lo_start.toml)
+     - every corner, and 8 samples at slow
    * - comparator
      - `make comparator-offset COMPARATOR_JOBS=8`, with M46 to M49 in
        strongarm
@@ -208,40 +215,48 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - View
      - Run
    * - conversion gain, RF at -30 dBm
-     - 18.2
-     - 19.6
-     - 21.1
+     - 17.55
+     - 19.29
+     - 20.80
      - dB
      - ≥ 16 at typical, ≥ 12
      - extracted
      - CI
+   * - conversion gain, RF at -30 dBm, sigma over 10 mismatch samples
+     - 0.12
+     - 0.12
+     - 0.19
+     - dB
+     -
+     - extracted
+     - gain spread
    * - conversion gain, RF at -30 dBm
-     - 17.91
-     - 19.76
-     - 21.17
+     - 17.34
+     - 19.25
+     - 20.88
      - dB
      -
      - model
      - CI
    * - model gain against the transistors, magnitude
-     - 0.185
-     - 0.185
-     - 0.200
+     - 0.009
+     - 0.009
+     - 0.187
      - dB
      - ≤ 1
      - model, schematic
      - CI
    * - input 1 dB compression point
-     - -11.23
-     - -8.76
-     - -6.54
+     - -11.75
+     - -9.54
+     - -6.71
      - dBm
      - ≥ -15, stretch
      - model
      - CI
    * - input 1 dB compression point, from five RF powers
      -
-     - -9.6
+     - -9.9
      -
      - dBm
      -
@@ -249,7 +264,7 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - gain curve
    * - IF output pole
      -
-     - 6.7
+     - 6.6
      -
      - MHz
      -
@@ -257,96 +272,128 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - gain curve
    * - supply power
      -
-     - 3.04
+     - 3.65
      -
      - mW
      - ≤ 10 at typical
      - extracted
      - CI
    * - supply power, each corner at 85 °C
-     - 2.65
-     - 3.10
-     - 3.61
+     - 3.21
+     - 3.73
+     - 4.32
      - mW
      -
      - extracted
      - CI
    * - S11 at 2.45 GHz against 100 Ω
-     - -31.0
+     - -30.6
      -
      - -20.5
      - dB
      - ≤ -10
      - extracted
      - CI
-   * - LO at the RF pins into 100 Ω
-     - -142.5
-     - -140.9
-     - -139.3
+   * - LO at the RF pins into 100 Ω, worst of 10 samples, LO alone
+     - -95.9
+     - -95.0
+     - -94.4
      - dBm
      - ≤ -85
      - extracted
      - CI
    * - noise figure, double sideband, estimate
-     - 16.88
-     - 18.62
-     - 19.98
+     - 16.67
+     - 18.40
+     - 19.78
      - dB
      - ≤ 21
      - schematic
      - CI
    * - noise figure, single sideband, estimate
-     - 19.89
-     - 21.63
-     - 22.99
+     - 19.68
+     - 21.41
+     - 22.79
      - dB
      -
      - schematic
      - CI
    * - output common mode against 0.5·VDD, 2 µs after a supply ramp
-     - 3.1
+     - 0.12
      -
-     - 6.4
+     - 0.95
      - mV
      - ≤ 20
      - extracted
      - CI
    * - common-mode loop phase margin, LO at rest
-     - 57.8
+     - 54.4
      -
-     - 70.4
+     - 62.6
      - °
      - ≥ 45
      - extracted
      - CI
    * - common-mode loop unity-gain frequency, LO at rest
-     - 1.76
+     - 2.72
      -
-     - 3.65
+     - 4.24
      - MHz
      -
      - extracted
      - CI
    * - common-mode step undershoot, LO running
-     - 5.5
+     - 3.3
      -
-     - 13.4
+     - 15.5
      - %
      - ≤ 20
      - extracted
      - CI
+   * - IF common mode against VCMREF at the release of RST_N, 10 samples
+     - -6.2
+     -
+     - 5.8
+     - mV
+     - ±20
+     - extracted
+     - CI
+   * - IF common mode against VCMREF after DONE, 10 samples
+     - -6.1
+     -
+     - 2.7
+     - mV
+     - ±20
+     - extracted
+     - CI
+   * - IF common-mode error with four sigma of common-mode current injected
+     - 2.6
+     -
+     - 8.8
+     - mV
+     - ≤ 15
+     - extracted
+     - CI
+   * - time from the LO start until the IF common mode stays within 20 mV
+     - 128
+     - 129
+     - 156
+     - ns
+     -
+     - extracted
+     - LO start
    * - offset after trim, worst of 10 samples
-     - 3.5
-     - 3.5
-     - 3.9
+     - 2.6
+     - 3.4
+     - 4.5
      - mV
      - ≤ 15
      - extracted
      - CI
    * - offset before trim, sigma of 10 samples
-     - 14.8
-     - 17.5
-     - 19.4
+     - 17.2
+     - 19.1
+     - 20.6
      - mV
      - ≤ 40, stretch
      - extracted
@@ -360,57 +407,57 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - extracted
      - CI
    * - final trim code over 10 samples
-     - 22
+     - 23
      -
-     - 37
+     - 40
      -
      -
      - extracted
      - CI
    * - largest settled input decided wrongly, worst of 10 samples
-     - 1.53
-     - 1.62
-     - 2.27
+     - 1.01
+     - 1.09
+     - 1.98
      - mV
      - ≤ 3.8
      - extracted
      - CI
    * - IF common-mode kick at a gated CLK edge, worst of 10 samples
-     - 17.6
-     - 17.6
-     - 21.6
+     - 13.6
+     - 18.0
+     - 21.9
      - mV
      - ≤ 30
      - extracted
      - CI
    * - IF differential kick after a decision, worst of 10 samples
-     - 2.33
-     - 2.34
-     - 3.13
+     - 1.83
+     - 2.30
+     - 3.12
      - mV
      - ≤ 4
      - extracted
      - CI
    * - trim step of one LSB at the IF outputs
-     - 3.42
-     - 3.80
-     - 3.97
+     - 3.16
+     - 3.63
+     - 3.87
      - mV
      -
      - extracted
      - CI
    * - half-LSB step over the LSB step
-     - 0.4955
-     - 0.4996
-     - 0.4999
+     - 0.4942
+     - 0.4973
+     - 0.4990
      -
      - 0.4 to 0.6
      - extracted
      - CI
    * - residual of a 16-unit trim step after 140 ns
-     - 0.12
-     - 0.17
-     - 0.27
+     - 0.07
+     - 0.15
+     - 0.26
      - mV
      - ≤ 1.8
      - extracted
@@ -432,25 +479,25 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - extracted
      - CI
    * - OTA tail Vds - Vdsat
-     - 0.133
+     - 0.136
      -
-     - 0.332
+     - 0.336
      - V
      - ≥ 0.05
      - extracted
      - CI
    * - OTA output from the nearer rail, LO at rest
-     - 0.52
+     - 0.55
      -
-     - 0.89
+     - 0.78
      - V
      - ≥ 0.2
      - extracted
      - CI
    * - OTA output from the nearer rail, LO running
-     - 0.34
-     - 0.56
-     - 0.75
+     - 0.65
+     -
+     - 0.84
      - V
      - ≥ 0.2
      - extracted
@@ -505,46 +552,52 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - CI
    * - current over capacity of a DC cut cluster or strap
      -
-     - 0.75
+     - 0.667
      -
      -
      - ≤ 1
      - layout
      - CI
 
-The gain at typical is 19.6 dB at 27 °C, 20.5 dB at -40 °C and 19.1 dB at
-85 °C. The least gain is at the fast corner and 85 °C and the greatest at the
+The gain at typical is 19.3 dB at 27 °C, 20.2 dB at -40 °C and 18.7 dB at
+85 °C, and its sigma over 10 mismatch samples is 0.12 dB at typical, 0.19 dB
+at slow and 0.14 dB at fast. The least gain is at the fast corner and 85 °C and the greatest at the
 slow corner and -40 °C. The limit of 16 dB holds at the typical corner and
 27 °C, and that of 12 dB at every corner and both temperature ends.
 
 The model gain, its difference from the transistors and the model's
 compression point come from the model bench, whose own transistor gain case
 runs on the schematic core with estimated wire loads. That transistor gain is
-19.58 dB at typical, 20.97 dB at slow and 18.10 dB at fast. The transistor
+19.26 dB at typical, 20.76 dB at slow and 17.53 dB at fast. The transistor
 compression point is interpolated linearly between the points at -10 dBm and
 -5 dBm of the gain curve, so it is coarse. The IF output pole is the model's
 fitted time constant from fold_out with the full IF load and the comparator,
-24.8 ns at typical, 27.1 ns at slow and 21.7 ns at fast. The comparator's
+24.1 ns at typical, 26.6 ns at slow and 21.1 ns at fast. The comparator's
 charge-return devices M46 and M47 add about 0.3 pF of gate capacitance to
 each IF output, which is part of that load.
 
 The noise figure is an estimate in parts from .noise runs of the schematic
 core with its wire estimates, with the quad held in one LO phase, because
 ngspice has no periodic noise analysis (doc/noise.rst). At typical the IF
-noise of 75.8 nV/√Hz splits into 52.9 nV/√Hz after the quad, 49.1 nV/√Hz from
-rf_gm, 21.4 nV/√Hz from the switches and 9.0 nV/√Hz from the source. The
+noise of 69.8 nV/√Hz splits into 47.4 nV/√Hz after the quad, 46.2 nV/√Hz from
+rf_gm, 20.3 nV/√Hz from the switches and 8.5 nV/√Hz from the source. The
 fold sources M7 and M8 and the pair M1 and M2 give about 40 % of the noise
 power each. A seeded trrandom transient of one commutated path read 0.61 dB
 over the estimate (`make noise-check`, typical, run once).
 
-The LO at the RF pins is the LO tone across RFP and RFN from a DFT of the
-gain window, as power into 100 Ω. Figures near -140 dBm lie near the
-transient's numerical floor. Before the LO couplers were shielded from the
-DC blocks the drawn core gave -65.6 dBm at typical.
+The LO at the RF pins is the LO tone across RFP and RFN, as power into
+100 Ω, from a DFT over 490 LO periods with the LO alone (benches/lo_leak.sp),
+worst of 10 mismatch samples at each corner. The leak is set by the mismatch
+of the quad and the pair: the mismatch-free core reads -139 to -142 dBm in the
+gain window, near the transient's numerical floor. Before the LO couplers
+were shielded from the DC blocks the drawn core gave -65.6 dBm at typical.
 
 The OTA output is read over the gain window with the LO at 0 dBm and at the
-end of a supply ramp with the LO at rest. The LO lowers it, to 0.34 V above
-VSS at slow and -40 °C against 0.52 V at rest. The common-mode step
+end of a supply ramp with the LO at rest. The LO lowers it, by about 0.1 V
+at slow and -40 °C, where it reads 0.74 V above VSS against 0.84 V at rest.
+The common-mode rows of doc/common_mode.rst keep the OTA output and the CMFB
+part inside their range in every calibration sample and with four sigma of
+common-mode current injected at every corner. The common-mode step
 undershoot is read after a 10 µA step into each output with the LO running.
 In a two-pole loop it equals the closed loop's overshoot, which is 23 % at a
 45° phase margin.
@@ -556,13 +609,13 @@ of a decision that the search takes, with the DAC's settling removed
 (doc/comparator_offset.rst).
 
 The trim step is the IF output step of bit 0 in the dac_step bench, with the
-LO running and RF silent, so the trim range of 63 steps is about ±120 mV at
-typical, ±125 mV at slow and ±108 mV at fast. The model bench fits 3.87 mV,
-4.07 mV and 3.31 mV from its fold bench, which holds the quad in one LO
+LO running and RF silent, so the trim range of 63 steps is about ±114 mV at
+typical, ±122 mV at slow and ±99 mV at fast. The model bench fits 3.62 mV,
+3.93 mV and 3.07 mV from its fold bench, which holds the quad in one LO
 phase. The slack of sar_cal comes from the
 routed layout with parasitics extracted by OpenRCX, at the ss -40 °C 1.60 V
-and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3981 searches
-with a worst in-range residual of 2.196 mV against its bound of 2.23 mV, and
+and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3867 searches
+with a worst in-range residual of 2.065 mV against its bound of 2.163 mV, and
 the reset test found no unknown output or register in its six cases.
 
 Calibration
@@ -725,13 +778,15 @@ Layout
    (`make plot`).
 
 mixer_core is 113 µm by 121 µm. The RF pins, the termination and the VSS
-rail sit at the bottom edge, the pair between the DC blocks, a row of
+rail sit at the bottom edge, the pair and its mirror reference in one
+common-centroid row between the DC blocks, a row of
 VSS-tied shields between the DC blocks and the LO couplers, the quad between
 its couplers in the common-centroid order M3 M5 M6 M4 M4 M6 M5 M3, then the
 sense and load resistors, and the PMOS rows at the top under the VDD rail.
 Every via array and strap on a DC path is sized from a current table at the
-fast corner and 85 °C, and the project's own current-density check reads
-0.75 of the kit's average DC limit at worst. The termination is three
+fast corner and 85 °C that an operating point of the extracted core checks,
+and the project's own current-density check reads 0.667 of the kit's average
+DC limit at worst. The termination is three
 parallel strips whose body is 80 % of the 100 Ω. Every port is labelled on
 metal in the top cell. In the CI run of `signoff run signoff/mixer_core.toml`
 the core had no error in KLayout's DRC deck or in Magic's full rules, and

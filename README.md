@@ -28,76 +28,95 @@ fold nodes until the IF offset is nulled.
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/cismix.toml`
-on a fresh clone of this repository at commit ee94c92 (its spec/table.md and
-the run logs), with the kit's models. The core (mixer_core) is simulated from
-the project's own extraction of its layout with the fingers merged,
-capacitance only, and bias, cmfb_ota, trim_dac and strongarm from their
-schematics. Each corner runs at its own temperature (typical 27 °C, slow
--40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these is
-given. Calibration figures are the worst of 10 fixed-seed mismatch samples at
-each corner.
+on a fresh clone of this repository at commit eedeeb4 (its spec/table.md,
+values.csv and the run logs), with the kit's models. The core (mixer_core) is
+simulated from the project's own extraction of its layout with the fingers
+merged, capacitance only, and bias, cmfb_ota, trim_dac and strongarm from
+their schematics. Each corner runs at its own temperature (typical 27 °C,
+slow -40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these
+is given. Calibration figures are the worst of 10 fixed-seed mismatch samples
+at each corner.
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.6 (19.1 at 85 °C) | 19.5 | 18.2 | gain |
-| supply power (mW) | ≤ 10 | 3.04 | | | gain |
-| S11 at 2.45 GHz (dB) | ≤ -10 | -30.4 | -22.2 | -20.5 | s11 |
-| LO at the RF pins into 100 Ω (dBm) | ≤ -85 | -140.0 | -139.3 | -140.2 | core_gain |
-| noise figure, double sideband, estimate (dB) | ≤ 21 | 18.6 | 16.9 | 20.0 | noise |
-| noise figure, single sideband, estimate (dB) | | 21.6 | 19.9 | 23.0 | noise |
-| offset after trim, worst sample (mV) | ≤ 15 | 3.5 | 3.6 | 3.9 | cal |
+| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.3 (18.7 at 85 °C) | 19.2 | 17.6 | gain |
+| conversion gain over 10 mismatch samples (dB) | | 19.17 to 19.48 | 20.60 to 21.24 | 17.29 to 17.82 | gain, samples |
+| supply power (mW) | ≤ 10 | 3.65 | | | gain |
+| S11 at 2.45 GHz (dB) | ≤ -10 | -30.1 | -22.1 | -20.5 | s11 |
+| LO at the RF pins into 100 Ω, worst of 10 samples (dBm) | ≤ -85 | -95.0 | -94.4 | -95.9 | lo_leak |
+| noise figure, double sideband, estimate (dB) | ≤ 21 | 18.4 | 16.7 | 19.8 | noise |
+| noise figure, single sideband, estimate (dB) | | 21.4 | 19.7 | 22.8 | noise |
+| offset after trim, worst sample (mV) | ≤ 15 | 3.4 | 4.5 | 2.6 | cal |
 | calibration cycles | ≤ 16 | 15 | 15 | 15 | cal |
-| trim code over the samples | | 23 to 37 | 22 to 37 | 23 to 36 | cal |
-| largest settled input decided wrongly (mV) | ≤ 3.8 | 1.62 | 1.53 | 2.27 | cal |
-| IF common-mode kick at a comparator clock edge (mV) | ≤ 30 | 17.6 | 18.7 | 21.6 | cal |
-| IF differential kick after a decision (mV) | ≤ 4 | 2.34 | 2.33 | 3.13 | cal |
-| offset before trim, sigma (mV) | ≤ 40, stretch | 17.5 | 19.4 | 14.8 | cal |
-| CM loop phase margin, LO at rest (°) | ≥ 45 | 62.0 | 67.2 | 57.8 | cmfb |
-| CM step undershoot, LO running (%) | ≤ 20 | 12.1 | 8.4 | 13.4 | cm_step |
-| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 4.9 | 3.6 | 6.4 | startup |
-| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.500 | 0.500 | 0.496 | dac_step |
-| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.17 | 0.27 | 0.12 | dac_step |
+| trim code over the samples | | 23 to 40 | 23 to 40 | 24 to 39 | cal |
+| largest settled input decided wrongly (mV) | ≤ 3.8 | 1.09 | 1.98 | 1.01 | cal |
+| IF common-mode kick at a comparator clock edge (mV) | ≤ 30 | 18.0 | 13.6 | 21.9 | cal |
+| IF differential kick after a decision (mV) | ≤ 4 | 2.30 | 1.83 | 3.12 | cal |
+| offset before trim, sigma (mV) | ≤ 40, stretch | 19.1 | 20.6 | 17.2 | cal |
+| IF common mode at the release of RST_N (mV) | ±20 | -3.5 to 2.3 | -1.6 to 5.8 | -6.2 to 2.1 | cal |
+| IF common mode after DONE (mV) | ±20 | -5.4 to 2.0 | -5.2 to 2.7 | -6.1 to 1.4 | cal |
+| OTA output from VSS in the calibration run (V) | ≥ 0.2 | 0.97 | 0.66 | 1.26 | cal |
+| CMFB part on, drop across its degeneration (mV) | ≥ 10 | 144 | 92 | 184 | cal |
+| CM error with four sigma of CM current injected (mV) | ≤ 15 | 3.6 | 3.5 | 8.8 | cm_range |
+| OTA output from VSS with four sigma injected (V) | ≥ 0.2 | 0.80 | 0.58 | 0.97 | cm_range |
+| CMFB part on with four sigma injected (mV) | ≥ 10 | 60 | 28 | 95 | cm_range |
+| CM loop phase margin, LO at rest (°) | ≥ 45 | 54.4 | 56.2 | 55.0 | cmfb |
+| CM step undershoot, LO running (%) | ≤ 20 | 15.5 | 14.7 | 11.4 | cm_step |
+| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 0.64 | 0.95 | 0.25 | startup |
+| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.497 | 0.499 | 0.494 | dac_step |
+| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.15 | 0.26 | 0.07 | dac_step |
 | least Vsd - Vsat of a DAC unit (V) | ≥ 0.05 | 0.26 | 0.29 | 0.22 | gain |
-| OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.13 | 0.32 | cmfb |
-| OTA output from the nearer rail, LO at rest (V) | ≥ 0.2 | 0.64 | 0.52 | 0.75 | startup |
-| OTA output from the nearer rail, LO running (V) | ≥ 0.2 | 0.48 | 0.34 | 0.60 | gain |
-| model gain against the transistors (dB) | ≤ 1 | 0.19 | 0.20 | 0.19 | model |
-| input 1 dB compression point, model (dBm) | ≥ -15, stretch | -8.8 | -11.2 | -6.5 | model |
+| OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.14 | 0.32 | cmfb |
+| OTA output from the nearer rail, LO at rest (V) | ≥ 0.2 | 0.59 | 0.66 | 0.55 | startup |
+| OTA output from the nearer rail, LO running (V) | ≥ 0.2 | 0.69 | 0.74 | 0.65 | gain |
+| model gain against the transistors (dB) | ≤ 1 | 0.01 | 0.12 | 0.19 | model |
+| input 1 dB compression point, model (dBm) | ≥ -15, stretch | -9.5 | -11.8 | -6.7 | model |
 
 [doc/datasheet.rst](doc/datasheet.rst) gives these figures as minimum, typical
 and maximum, with the plots of the gain, the IF spectrum and the calibration.
+The gain over mismatch comes from `signoff sim signoff/cismix.toml gain
+--samples 10 --corner typical,slow,fast`, the CI's ten draws at each corner's
+own temperature, run once outside CI (extracted core), with a sigma of
+0.12 dB, 0.19 dB and 0.14 dB.
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so
 the noise bench builds the figure in parts from .noise runs of the schematic
 core with its wire estimates, with the quad held in one LO phase
 (doc/noise.rst). The fold sources M7 and M8 and the pair M1 and M2 give about
-40 % of the noise power each. The LO at the RF pins comes from a DFT of the
-gain window in core_gain of signoff/mixer_core.toml. Figures this far down lie
-near the numerical floor of the transient, and the bound is -85 dBm.
+40 % of the noise power each. The LO at the RF pins comes from a DFT of
+benches/lo_leak.sp, the LO alone, over 10 mismatch samples at every corner in
+signoff/mixer_core.toml. The leak that remains is set by the mismatch of the
+quad and the pair, and the mismatch-free core reads -139 to -142 dBm in the
+gain window, near the numerical floor of the transient.
+
+The common-mode rows hold the repair of the output common-mode loop
+(doc/common_mode.rst). The pair's mirror reference is pair-sized and sits in
+the pair's row, fed from the fold sources' bias, which halves the spread of
+the common-mode current, and the CMFB part is an lvt device with the range
+for four sigma of it at every corner. The range rows inject four sigma of
+that current at both ends of the temperature range, and the calibration rows
+read the loop in every sample. Compared with the CI run at ee94c92 the repair
+cost 0.6 mW of supply power (the reference now carries a pair device's
+current), 0.6 dB of gain at fast and 85 °C and 3.4° of worst phase margin.
 
 The limits of the LO at the RF pins, the noise figure, the wrong decisions,
-the two kicks, the CM step, the half-LSB step, the step residual and the DAC
-and OTA margins are the project's own, set in signoff/cismix.toml and
-signoff/mixer_core.toml with their reasons. The calibration search takes DONE
-high at 1.76 µs in every sample, 15 CLK cycles after RST_N is released at
-255 ns. Compared with the CI run before the layout repairs, the worst offset
-after trim rose from 2.8 mV to 3.5 mV at typical and from 1.7 mV to 3.9 mV at
-fast. The merged extraction gives each device one mismatch draw instead of
-one a finger, so the samples are new draws (the untrimmed sigma at slow moved
-from 22.2 mV to 19.4 mV), and the fast samples gave the same worst offset,
-3.91 mV, with the comparator as it was before its kick repair (`signoff sim
-signoff/cismix.toml cal --corner fast` on a copy with the earlier
-strongarm).
+the two kicks, the common-mode rows, the CM step, the half-LSB step, the step
+residual and the DAC and OTA margins are the project's own, set in
+signoff/cismix.toml and signoff/mixer_core.toml with their reasons. The
+calibration search takes DONE high at 1.76 µs in every sample, 15 CLK cycles
+after RST_N is released at 255 ns. The repair changed the device list, so the
+samples are new draws, and the worst offset after trim moved from 3.6 mV to
+4.5 mV at slow and from 3.9 mV to 2.6 mV at fast.
 
 The model rows compare the real-number model with its own transistor gain
 case on the schematic core, with estimated wire loads, at each corner's own
-temperature. There the transistors give 19.58 dB at typical, 20.97 dB at slow
-and 18.10 dB at fast, and the model 19.76 dB, 21.17 dB and 17.91 dB
+temperature. There the transistors give 19.26 dB at typical, 20.76 dB at slow
+and 17.53 dB at fast, and the model 19.25 dB, 20.88 dB and 17.34 dB
 (doc/model.rst). The logic rows of the same CI run are met as follows.
 
 | figure | limit | value | bench |
 |---|---|---|---|
-| failed checks of the logic bench (model, slow parameters) | 0 | 0 of 83981 | logic |
+| failed checks of the logic bench (model, slow parameters) | 0 | 0 of 81587 | logic |
 | committed slow parameters against the model bench's fit at slow (%) | ≤ 2 | 0 | model |
 | outputs and registers unknown after reset (Icarus) | 0 | 0 | logic_reset |
 | worst setup slack of sar_cal, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 7.26 | logic_flow |
@@ -105,12 +124,14 @@ and 18.10 dB at fast, and the model 19.76 dB, 21.17 dB and 17.91 dB
 | violations after detailed routing | 0 | 0 | logic_flow |
 
 Six planted faults are caught by the faults checks: vbp_replica_half (bias)
-by startup (827.6 mV of CM error at fast and -40 °C), half_lsb_quarter
-(trim_dac) by half_step (0.216 LSB at slow), settling_one_short (sar_cal) by
-logic_bench (1041 failures) and settling_reset_dropped (sar_cal) by
-logic_reset, all in signoff/cismix.toml, and in signoff/mixer_core.toml
-quad_lo_swapped (the drawn core) by LVS and fold_tap_single_cut (the fold
-taps on the source row drawn as single cuts) by current_density (1.5).
+by startup (989.6 mV of CM error at fast and 85 °C, the outputs at VSS,
+because the halved replica doubles both the fold sources and the pair's
+reference), half_lsb_quarter (trim_dac) by half_step (0.216 LSB at slow),
+settling_one_short (sar_cal) by logic_bench (969 failures) and
+settling_reset_dropped (sar_cal) by logic_reset, all in signoff/cismix.toml,
+and in signoff/mixer_core.toml quad_lo_swapped (the drawn core) by LVS and
+fold_tap_single_cut (the fold taps on the source row drawn as single cuts) by
+current_density (1.875).
 signoff/pending, the list of unmet rows and parts not yet built, is empty.
 
 The core's own device margins need the schematic, because the extracted core
@@ -197,16 +218,16 @@ the quad and the pair. Its planted faults are quad_lo_swapped
 (tests/faults/quad_lo_swapped.patch), which gives both fingers of M6 in every
 group of eight the GLN phase, and fold_tap_single_cut
 (tests/faults/fold_tap_single_cut.patch). In the CI run of `signoff run
-signoff/mixer_core.toml` on a fresh clone at commit ee94c92, beside that of
+signoff/mixer_core.toml` on a fresh clone at commit eedeeb4, beside that of
 signoff/cismix.toml, the configuration ended in SIGNOFF PASS with these
-figures (merged extraction, capacitance only) and a current-density ratio of
-0.75:
+figures (merged extraction, capacitance only), a current-density ratio of
+0.667 and a current-table ratio of 0.922:
 
-| corner | gain at -40 °C (dB) | gain at 85 °C (dB) | power at 85 °C (mW) | LO at RF, worst (dBm) |
+| corner | gain at -40 °C (dB) | gain at 85 °C (dB) | power at 85 °C (mW) | LO at RF, worst of 10 samples (dBm) |
 |---|---|---|---|---|
-| typical | 20.5 | 19.1 | 3.10 | -140.0 |
-| slow | 21.1 | 19.5 | 2.65 | -139.3 |
-| fast | 19.5 | 18.2 | 3.61 | -140.2 |
+| typical | 20.2 | 18.7 | 3.73 | -95.0 |
+| slow | 20.8 | 19.2 | 3.21 | -94.4 |
+| fast | 19.1 | 17.6 | 4.32 | -95.9 |
 
 signoff/cismix.toml gives mixer_core its layout key and the merged netlist as
 its `extracted` key, so every bench of that configuration, the calibration
