@@ -4,34 +4,59 @@ CI time
 `make test` runs the Tcl tests and then the two sign-off configurations side
 by side, each into its own log. signoff/cismix.toml runs the benches of the
 whole mixer with the core from the project's merged extraction at three
-corners. The gain, s11, cmfb, cm_step and startup rows run each corner at
--40 °C and 85 °C, the gain_typical and power rows add the typical corner at
-27 °C, the calibration rows run 10 mismatch samples at each corner, and
-dac_step, the noise bench and the model bench run once at each corner. The
-logic bench, the reset test and the OpenROAD flow run once. The planted
+corners. The gain, s11, cmfb, cm_step, cm_range and startup rows run each
+corner at -40 °C and 85 °C, the gain_typical and power rows add the typical
+corner at 27 °C, the calibration rows run 10 mismatch samples at each corner,
+and dac_step, the noise bench and the model bench run once at each corner.
+The logic bench, the reset test and the OpenROAD flow run once. The planted
 faults rerun startup, half_step (dac_step at each corner), logic_bench and
 logic_reset. signoff/mixer_core.toml runs DRC, LVS, core_gain at three
-corners and both temperature ends and the current-density check, and its
-planted faults rerun LVS and the current-density check. Every ngspice run
+corners and both temperature ends, lo_leak over 10 mismatch samples at each
+corner, the current-table operating point and the current-density check, and
+its planted faults rerun LVS and the current-density check. Every ngspice run
 uses one thread.
 
 Measured CI
 -----------
 
-`bash .ci/run` on a fresh clone of commit ee94c92 with an empty HOME took
-20 min 32 s of wall time (1232 s) and 137.3 min of user CPU time (8236 s) on
+`bash .ci/run` on a fresh clone of commit eedeeb4 with an empty HOME took
+41 min 48 s of wall time (2508 s) and 296.4 min of user CPU time (17786 s) on
 this machine (8 cores), with no other job running. Both configurations ended
-in SIGNOFF PASS. Within it the spec check of signoff/cismix.toml took 1049 s
-and its four planted faults 154 s, and the spec check of
-signoff/mixer_core.toml 237 s, DRC 8 s, LVS 2 s and its two faults 9 s, all
-while the first configuration ran. The run before this work, at commit
-2e2ba3f, took 58 min 45 s and 361.7 CPU minutes.
+in SIGNOFF PASS. Within it the spec check of signoff/cismix.toml took 2209 s
+and its four planted faults 233 s, and the spec check of
+signoff/mixer_core.toml 926 s, DRC 14 s, LVS 2 s and its two faults 13 s, all
+while the first configuration ran. The 30-minute aim is missed.
+
+Two causes add up. The machine of this run is slower than that of the
+earlier record: the gain case at typical and 27 °C (`signoff sim
+signoff/cismix.toml gain --corner typical --at temp=27 -j 1`, alone on the
+machine) takes 190 s of CPU at commit c6ac12c, which the earlier record
+gives as 97 s, and 161 s at eedeeb4, with the same 100 000 time points. Single
+runs here vary by about 15 %. At that ratio the earlier run of 137 CPU
+minutes would take 230 CPU minutes or more here, about 30 minutes of wall
+time on 8 cores. The rest is new work: lo_leak adds 30 runs of a 600 ns
+transient (about 40 CPU minutes) and cm_range six runs of two 500 ns
+transients (about 5 CPU minutes).
+
+The earlier record, at commit ee94c92 on the earlier machine, was 20 min 32 s
+and 137.3 CPU minutes. The run before that, at commit 2e2ba3f, took
+58 min 45 s and 361.7 CPU minutes.
+
+The CPU time of each bench in the run above, read from the times at which
+each run folder was written while the machine carried two runs a core for
+the first 16 minutes, is about 93 CPU minutes for the 30 calibration runs,
+43 for the 13 gain and core_gain runs, 40 for lo_leak, 12 for the model bench
+at three corners, 10 for cm_step and 5 for cm_range. The levers left are
+shorter settling windows in the gain, cm_step, lo_leak and cm_range decks,
+whose common-mode loop now settles within 160 ns, and a longer time step in
+the gain case, each of which needs a side-by-side run of its figures before
+it is taken.
 
 Levers
 ------
 
-The levers were taken in the order below. The CPU times are of single
-ngspice runs of `signoff sim` on this machine.
+The levers below were taken for the record at ee94c92. The CPU times are of
+single ngspice runs of `signoff sim` on the machine of that record.
 
 .. list-table::
    :header-rows: 1
