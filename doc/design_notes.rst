@@ -392,4 +392,7 @@ fixed part. The CMFB part became an lvt device with about twice the range,
 and the fixed part lost four units a side to centre the operating point. The
 sigma is now 15.0 µA a side at slow, and the range rows hold four sigma
 injected at every corner at both temperature ends. doc/common_mode.rst gives
-the runs.
+the runs. The repair cost 0.6 mW of supply power at typical, because the
+reference now carries a pair device's current, 0.6 dB of gain at fast and
+85 °C, where the CMFB part carries about 190 µA a side close to the fold
+node, and 3.4° of the worst phase margin (54.4° at typical and -40 °C).

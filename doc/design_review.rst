@@ -540,8 +540,9 @@ by node, and the plan of the repairs was read again before the work started
        benches/lo_leak.sp, the LO alone with a window of 490 LO periods
        after the loop has settled.
      - lo_at_rf row of signoff/mixer_core.toml.
-     - Met. -91.2 dBm at worst (slow) against -85 dBm before the core's
-       repair, and the mismatch-free core reads -141 dBm.
+     - Met. -94.4 dBm at worst (slow) in the CI run of eedeeb4, against
+       -85 dBm, while the mismatch-free core reads -139 to -142 dBm in the
+       gain window.
    * - R39
      - medium
      - The core's current table was typed by hand, and the current-density
@@ -569,7 +570,11 @@ by node, and the plan of the repairs was read again before the work started
        model bench moved towards an offset outside it.
      - `make plots`, `make margins`, the model bench with samples on a
        scratch configuration.
-     - Met. doc/design_notes.rst (comparator ramp of the model bench).
+     - Met. The plots and their figures in doc/datasheet.rst come from the
+       present design, the margins in the README and
+       doc/corner_crossings.rst from `make margins` on it (least 0.142 V,
+       M9 at slow and 85 °C), and the model bench completes with two
+       samples (doc/design_notes.rst, comparator ramp of the model bench).
    * - R42
      - high
      - The spread of R37 came from the pair's 8/0.15 µm reference. Over

@@ -237,10 +237,14 @@ bias resistors on metal4 and joins above the quad row, so it passes no RF net.
 The extraction holds no coupling capacitance between an LO net (LOP, LON, the
 quad gates, VLO) and an RF net (RFP, RFN, GP, GN).
 
-lo_at_rf_dbm is the LO tone across RFP and RFN into 100 Ω, from the DFT of the
-gain window. The table comes from the core_gain runs of the spec check that
-`signoff run signoff/mixer_core.toml --only lock,drc,lvs,faults -j 2` makes
-before it plants its faults (extracted core, capacitance only).
+lo_at_rf_dbm is the LO tone across RFP and RFN into 100 Ω. The gain window of
+core_gain gives it on the mismatch-free extracted core, where it reads the
+floor of a symmetric netlist. The table comes from the core_gain runs of the
+spec check that `signoff run signoff/mixer_core.toml --only
+lock,drc,lvs,faults -j 2` made before the common-mode repair (extracted
+core, capacitance only), and the CI run of eedeeb4 reads -138.9 to
+-141.7 dBm there. The row lo_at_rf judges the leak over mismatch instead
+(below).
 
 .. list-table::
    :header-rows: 1
@@ -263,8 +267,15 @@ The layout before the shields gave -65.7 dBm and -65.6 dBm at typical
 The schematic core gives -153.4 dBm and -144.6 dBm at typical
 (`signoff sim signoff/mixer_core.toml core_gain --corner typical
 --schematic`), so the drawn core now adds little. Figures this far down are
-close to the numerical floor of the transient, and the row lo_at_rf holds
-them at -85 dBm or less.
+close to the numerical floor of the transient.
+
+The leak that remains is set by the mismatch of the quad and the pair. The
+row lo_at_rf therefore reads benches/lo_leak.sp, the whole IP with the LO
+alone (RF sources silent, RST_N low) and a DFT of RFP - RFN over 400 ns to
+600 ns, 490 LO periods after the common-mode loop has settled, over 10
+mismatch samples at every corner, and holds it at -85 dBm or less. In the CI
+run of eedeeb4 the worst samples read -95.0 dBm at typical, -94.4 dBm at slow
+and -95.9 dBm at fast, and the best -119 to -120 dBm.
 
 Termination
 -----------
