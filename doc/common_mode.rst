@@ -246,6 +246,13 @@ repair. Samples 4 and 7 are the dies that started with VCMFB at VDD.
      - 77.41
      - 122.54
 
+Over the 10 calibration samples at each corner of the CI run of eedeeb4 the
+common mode at the release of RST_N reads -3.5 to 2.3 mV at typical, -1.6 to
+5.8 mV at slow and -6.2 to 2.1 mV at fast, and after DONE -6.1 to 2.7 mV at
+worst. VCMFB stays at least 0.66 V above VSS (slow), and the drop across a
+degeneration resistor at least 92 mV (slow), 144 mV at typical and 184 mV at
+fast (rows cal_cm_release, cal_cm_done, cal_ota_low and cal_cmfb_on).
+
 LO start
 --------
 
