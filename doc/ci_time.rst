@@ -42,15 +42,18 @@ The earlier record, at commit ee94c92 on the earlier machine, was 20 min 32 s
 and 137.3 CPU minutes. The run before that, at commit 2e2ba3f, took
 58 min 45 s and 361.7 CPU minutes.
 
-The CPU time of each bench in the run above, read from the times at which
-each run folder was written while the machine carried two runs a core for
-the first 16 minutes, is about 93 CPU minutes for the 30 calibration runs,
-43 for the 13 gain and core_gain runs, 40 for lo_leak, 12 for the model bench
-at three corners, 10 for cm_step and 5 for cm_range. The levers left are
-shorter settling windows in the gain, cm_step, lo_leak and cm_range decks,
-whose common-mode loop now settles within 160 ns, and a longer time step in
-the gain case, each of which needs a side-by-side run of its figures before
-it is taken.
+The share of each bench in the run above, read from the times at which each
+run folder was written (the machine carried about two runs a core while both
+configurations ran, so these are wall times of shared cores), is 11 136 s for
+the 30 calibration runs, 5 100 s for the 13 gain and core_gain runs, 4 733 s
+for lo_leak, 1 141 s for cm_step, 636 s for cm_range and 433 s for dac_step,
+so about half of the CPU time goes to the calibration. A 30-minute CI on this
+machine needs about a quarter less CPU time. The levers left are shorter
+settling windows in the gain, cm_step, lo_leak and cm_range decks, whose
+common-mode loop now settles within 160 ns, and a longer time step in the
+calibration and gain decks. Each changes the numerics of a locked row's
+bench and needs a side-by-side run of its figures over the samples before it
+is taken, which was not done.
 
 Levers
 ------
