@@ -41,9 +41,10 @@ outside CI.
 
 Note that slow_cold is the slow corner of signoff/cismix.toml itself, which is
 already cold. It is run here so that every bench, the nominal calibration
-included, has one run at each crossing in the same set. Its gain and margins
-equal those of the margins target at the slow corner and -40 °C to the last
-digit.
+included, has one run at each crossing in the same set. In the runs recorded
+below, made before the common-mode repair, its gain and margins equalled those
+of the margins target at the slow corner and -40 °C. The crossings were not
+run again after the repair.
 
 Runs
 ----
