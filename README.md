@@ -255,7 +255,10 @@ leaf cells netlisted from xschem/.
 ## Calibration
 
 RST_N low holds the trim code at 100000, DONE low and the comparator clock
-off. Two CLK rising edges after RST_N rises, the comparator enable rises on a
+off. RST_N must be released at least 200 ns after the LO reaches its level:
+with the LO started from rest the IF common mode settles within 20 mV of its
+reference in 156 ns at worst (`make lo-start`, doc/common_mode.rst), and the
+benches release it at 255 ns. Two CLK rising edges after RST_N rises, the comparator enable rises on a
 falling edge, and the comparator then evaluates on every rising edge. The
 search takes each decision on the falling edge and sets the next trial bit.
 Every trial after the first gets one more clock cycle to settle and the trial
