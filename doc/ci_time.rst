@@ -25,7 +25,11 @@ this machine (8 cores), with no other job running. Both configurations ended
 in SIGNOFF PASS. Within it the spec check of signoff/cismix.toml took 2209 s
 and its four planted faults 233 s, and the spec check of
 signoff/mixer_core.toml 926 s, DRC 14 s, LVS 2 s and its two faults 13 s, all
-while the first configuration ran. The 30-minute aim is missed.
+while the first configuration ran. A second run on a fresh clone of commit
+008e923, whose changes after eedeeb4 are documents, row reasons and one
+refactor of the calibration post step, took 45 min 0 s (2700 s) and
+318.4 CPU minutes, passed with both configurations in SIGNOFF PASS, and gave
+the same worst figures to the printed digits. The 30-minute aim is missed.
 
 Two causes add up. The machine of this run is slower than that of the
 earlier record: the gain case at typical and 27 °C (`signoff sim
