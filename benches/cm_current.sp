@@ -1,25 +1,8 @@
 cismix common-mode current of the fold nodes, LO at rest
 .include $ROOT/spice/cismix.spice
 
-xdut rfp rfn lop lon ifp ifn iref clk rst_n done trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cismix
-
-vdd vdd 0 {vdd}
-iref 0 iref 10u
-
-rrfp rfp 0 50
-rrfn rfn 0 50
-rlop lop 0 25
-rlon lon 0 25
-
-vclk clks 0 0
-rclk clks clk 50
-vrst rsts 0 0
-rrst rsts rst_n 50
-
-cifp ifp 0 2p
-cifn ifn 0 2p
-cif ifp ifn 2p
-rif ifp ifn 50k
+* the gain case at its operating point, where the rf and lo sources are at rest
+.include $ROOT/benches/gain_case.inc
 
 .control
 set num_threads=1

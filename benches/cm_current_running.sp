@@ -1,30 +1,15 @@
 cismix common-mode current of the fold nodes, LO running
 .include $ROOT/spice/cismix.spice
 
-xdut rfp rfn lop lon ifp ifn iref clk rst_n done trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cismix
-
-vdd vdd 0 {vdd}
-iref 0 iref 10u
-
-rrfp rfp 0 50
-rrfn rfn 0 50
-vlop losp 0 sin(0 0.3162 2.45g)
-vlon losn 0 sin(0 -0.3162 2.45g)
-rlop losp lop 25
-rlon losn lon 25
-
-vclk clks 0 0
-rclk clks clk 50
-vrst rsts 0 0
-rrst rsts rst_n 50
-
-cifp ifp 0 2p
-cifn ifn 0 2p
-cif ifp ifn 2p
-rif ifp ifn 50k
+.include $ROOT/benches/gain_case.inc
 
 .control
 set num_threads=1
+
+* rf sources silent, so each rf pin sees 50 ohm to ground
+alter @vrfp[sin] = [ 0 0 2.452g ]
+alter @vrfn[sin] = [ 0 0 2.452g ]
+
 save v(ifp) v(ifn) v(xdut.vcmref) v(xdut.vcmfb)
 + @m.xdut.xcore.xfold.xm11.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xfold.xm12.msky130_fd_pr__pfet_01v8_lvt[id]
 + @m.xdut.xcore.xfold.xm9.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xcore.xfold.xm10.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -1,28 +1,8 @@
 cismix common-mode loop range with four sigma of common-mode current
 .include $ROOT/spice/cismix.spice
 
-xdut rfp rfn lop lon ifp ifn iref clk rst_n done trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 cismix
-
-vdd vdd 0 {vdd}
-iref 0 iref 10u
-
-* rf silent, lo at 0 dBm from 2 x 25 ohm, starting from rest at time zero
-rrfp rfp 0 50
-rrfn rfn 0 50
-vlop losp 0 sin(0 0.3162 2.45g)
-vlon losn 0 sin(0 -0.3162 2.45g)
-rlop losp lop 25
-rlon losn lon 25
-
-vclk clks 0 0
-rclk clks clk 50
-vrst rsts 0 0
-rrst rsts rst_n 50
-
-cifp ifp 0 2p
-cifn ifn 0 2p
-cif ifp ifn 2p
-rif ifp ifn 50k
+* the gain case, the lo starting from rest at time zero
+.include $ROOT/benches/gain_case.inc
 
 * four sigma of the common-mode current of the mismatch run (make
 * cm-current) into each output; a positive current stands for a die whose
@@ -37,6 +17,10 @@ set errors = ( )
 set lows = ( )
 set drops = ( )
 set sigma = 17e-6
+
+* rf sources silent, so each rf pin sees 50 ohm to ground
+alter @vrfp[sin] = [ 0 0 2.452g ]
+alter @vrfn[sin] = [ 0 0 2.452g ]
 
 foreach sign 1 -1
   alter iinjp dc = {$sign * 4 * $sigma}
