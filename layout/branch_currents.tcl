@@ -1,5 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root measure mixer.tcl]
+source [file join $root layout table.tcl]
 
 namespace eval branches {
     # devices of one side of a branch: MOS channels with the gate on one of
@@ -265,34 +266,6 @@ proc branches::max {args} {
     return [tcl::mathfunc::max {*}$args]
 }
 
-# the current table of a layout script
-proc branches::table {path} {
-    if {![file exists $path]} {
-        fail "$path is missing"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
-    set start [lsearch -exact $lines "array set current \{"]
-    if {$start < 0} {
-        fail "no current table in $path"
-    }
-    set result [dict create]
-    foreach line [lrange $lines [expr {$start + 1}] end] {
-        if {[string trim $line] eq "\}"} {
-            if {[dict size $result] == 0} {
-                fail "the current table of $path is empty"
-            }
-            return $result
-        }
-        if {[llength $line] != 2 || ![string is double -strict [lindex $line 1]] || [lindex $line 1] <= 0} {
-            fail "unparsed line in the current table of $path: '$line'"
-        }
-        dict set result {*}$line
-    }
-    fail "the current table of $path has no end"
-}
-
 # ratio of each simulated branch to its table entry; every entry must be read
 proc branches::ratios {currents table} {
     set result [dict create]
@@ -323,7 +296,7 @@ proc branches::main {root} {
     close $channel
     mixer::ngspice $run branches.sp
 
-    set table [table [file join $root layout mixer_core.tcl]]
+    set table [current_table::table [file join $root layout mixer_core.tcl]]
     set worst [dict create]
     foreach code {low high} {
         dict for {branch current} [currents [raw::read [file join $run $code.raw]] $plan] {

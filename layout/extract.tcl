@@ -1,10 +1,12 @@
-# capacitance-only extraction of the drawn core, flat, run in build/layout/extract
+# capacitance-only extraction of one drawn block, flat, run in
+# build/layout/extract/BLOCK with the block's name in the environment
 crashbackups stop
 drc off
-gds read ../mixer_core.gds
-load mixer_core
-flatten mixer_core_flat
-load mixer_core_flat
+set block $env(BLOCK)
+gds read ../../$block.gds
+load $block
+flatten ${block}_flat
+load ${block}_flat
 select top cell
 
 extract do local
@@ -16,5 +18,5 @@ ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
 ext2spice cthresh 0
-ext2spice -o mixer_core_flat.spice
+ext2spice -o ${block}_flat.spice
 quit -noprompt

@@ -1,31 +1,37 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
+# every drawn block: one Magic script layout/BLOCK.tcl, which sources the
+# shared drawing procedures of layout/draw.tcl
+DRAWN := mixer_core
+DRAWN_PLOTS := $(DRAWN:%=doc/%.png)
+
 .PHONY: layout plot
 
-layout: build/layout/mixer_core.gds build/layout/mixer_core_merged.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/layout/%_merged.spice)
 
-build/layout/mixer_core.gds: layout/mixer_core.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	! grep -q '^Error' build/layout/magic.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1
+	! grep -q '^Error' build/layout/$*.log
 	test -s $@
 
-# the benches simulate this netlist through the extracted key, so the core
-# runs as 17 devices with nf instead of 242 single fingers
-build/layout/mixer_core_merged.spice: build/layout/mixer_core.gds build/netlist/mixer_core.spice \
+# the benches simulate this netlist through the extracted key, so each set of
+# fingers on the same terminals runs as one device with nf (the core as 17
+# devices instead of 242 single fingers)
+build/layout/%_merged.spice: build/layout/%.gds build/netlist/%.spice \
 		layout/extract.tcl layout/merge_fingers.tcl
-	@rm -rf build/layout/extract && mkdir -p build/layout/extract
-	cd build/layout/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl \
-		< /dev/null > magic.log 2>&1
-	! grep -q '^Error' build/layout/extract/magic.log
-	tclsh layout/merge_fingers.tcl build/layout/extract/mixer_core_flat.spice build/netlist/mixer_core.spice \
-		mixer_core $@
+	@rm -rf build/layout/extract/$* && mkdir -p build/layout/extract/$*
+	cd build/layout/extract/$* && BLOCK=$* magic -dnull -noconsole -rcfile $(MAGICRC) \
+		../../../../layout/extract.tcl < /dev/null > magic.log 2>&1
+	! grep -q '^Error' build/layout/extract/$*/magic.log
+	tclsh layout/merge_fingers.tcl build/layout/extract/$*/$*_flat.spice build/netlist/$*.spice \
+		$* $@
 
-plot: doc/mixer_core.png
+plot: $(DRAWN_PLOTS)
 
-doc/mixer_core.png: build/layout/mixer_core.gds layout/plot.py
+doc/%.png: build/layout/%.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
 
 # resistive extraction of the core beside the capacitance-only one: the gain

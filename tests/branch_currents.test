@@ -93,7 +93,7 @@ test branches-2 {branch currents in mA from known device and port currents} -bod
 } -result {12 {}}
 
 test branches-3 {the ratios to the table, and its worst} -body {
-    set table [branches::table [write table.tcl "drc off\narray set current \{\n    pair_drain 0.5\n    load 0.25\n\}\n"]]
+    set table [current_table::table [write table.tcl "drc off\narray set current \{\n    pair_drain 0.5\n    load 0.25\n\}\n"]]
     set ratios [branches::ratios {pair_drain 0.45 load 0.31} $table]
     list [near [dict get $ratios pair_drain] 0.9] [near [dict get $ratios load] 1.24]
 } -result {1 1}
@@ -121,9 +121,9 @@ test branches-7 {a missing vector or one of many points fails} -body {
 } -result {1 1 1 1}
 
 test branches-8 {a garbled, empty or missing table fails} -body {
-    set garbled [catch {branches::table [write garbled.tcl "array set current \{\n    pair_drain 0,54\n\}\n"]} first]
-    set empty [catch {branches::table [write empty.tcl "array set current \{\n\}\n"]} second]
-    set missing [catch {branches::table [file join $work none.tcl]} third]
+    set garbled [catch {current_table::table [write garbled.tcl "array set current \{\n    pair_drain 0,54\n\}\n"]} first]
+    set empty [catch {current_table::table [write empty.tcl "array set current \{\n\}\n"]} second]
+    set missing [catch {current_table::table [file join $work none.tcl]} third]
     list $garbled $first $empty $second $missing
 } -match glob -result {1 {unparsed line*'    pair_drain 0,54'} 1 {the current table of * is empty} 1}
 
