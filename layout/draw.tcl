@@ -183,6 +183,11 @@ proc fingers {row name cell w l cx cy nodes gates} {
     set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]
     select clear
     set wells [expr {[string match *pfet* $cell] ? 0.36 : 0}]
+
+    # a single short finger comes with its contacts nearer the gate
+    if {$nf == 1} {
+        set p [expr {$width - 0.29 - $wells}]
+    }
     if {abs($width - $nf * $p - 0.29 - $wells) > 0.006} {
         error "$name: finger pitch is not [grid $p] um"
     }

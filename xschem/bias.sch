@@ -16,7 +16,7 @@ C {opin.sym} 900 -220 0 0 {name=p7 lab=IOTA}
 C {ipin.sym} -400 -190 0 0 {name=p8 lab=IDAC}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=VDD}
 C {iopin.sym} -400 -130 0 0 {name=p10 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=16 L=1.5 nf=8 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=16 L=1.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -26,7 +26,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {reference diode, 10 uA} -60 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=M2 W=16 L=1.5 nf=8 mult=1
+T {4 um fingers in M1 to M5 leave room for their six tracks over the one mirror row} -60 75 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 220 0 0 0 {name=M2 W=16 L=1.5 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -36,7 +37,7 @@ C {lab_pin.sym} 200 0 0 0 {name=l6 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 240 30 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 240 0 0 1 {name=l8 sig_type=std_logic lab=VSS}
 T {10 uA to pmos master} 160 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=M3 W=8 L=1.5 nf=4 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=M3 W=8 L=1.5 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -46,7 +47,7 @@ C {lab_pin.sym} 420 0 0 0 {name=l10 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 460 30 0 1 {name=l11 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=VSS}
 T {5 uA dac reference} 380 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=M4 W=32 L=1.5 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 660 0 0 0 {name=M4 W=32 L=1.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
@@ -56,7 +57,7 @@ C {lab_pin.sym} 640 0 0 0 {name=l14 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} 680 30 0 1 {name=l15 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 680 0 0 1 {name=l16 sig_type=std_logic lab=VSS}
 T {20 uA to VBP diode} 600 45 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M5 W=32 L=1.5 nf=16 mult=1
+C {sky130_fd_pr/nfet_01v8.sym} 880 0 0 0 {name=M5 W=32 L=1.5 nf=8 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0
