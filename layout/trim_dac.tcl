@@ -6,7 +6,7 @@ array set current {
     bit 0.0190
     diode 0.0058
     vdd_rail 0.045
-    vss_rail 0.0007
+    vss_rail 0.0009
 }
 
 source [file join [file dirname [info script]] draw.tcl]
