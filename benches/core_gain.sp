@@ -9,7 +9,7 @@ cismix conversion gain with the drawn core
 .control
 set num_threads=1
 save v(rfp) v(rfn) v(lop) v(lon) v(ifp) v(ifn) v(vdd) i(vdd)
-save @m.xdut.xdac.xm_unit0.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xdac.xm_unit0.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save v(xdut.fp) v(xdut.fn)
 tran 5p 1u 499n 10p
 meas tran supply_a avg i(vdd) from=500n to=1u
 let power_mw = -1000 * supply_a * v(vdd)[0]

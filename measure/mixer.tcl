@@ -48,6 +48,21 @@ proc mixer::lo_at_rf {data t0 t1} {
     return [expr {10.0 * log10(max($leak, 1e-12) ** 2 / 200.0 / 1e-3)}]
 }
 
+# least of VDD - v(FP) and VDD - v(FN) over the window, the room left to the
+# trim DAC's units above the fold nodes
+proc mixer::fold_headroom {data} {
+    variable window
+    lassign $window t0 t1
+    set time [raw::vector $data time]
+    set supply [raw::vector $data v(vdd)]
+    set least {}
+    foreach node {v(xdut.fp) v(xdut.fn)} {
+        set room [signal::difference $supply [raw::vector $data $node]]
+        lappend least [signal::minimum $time $room $t0 $t1]
+    }
+    return [tcl::mathfunc::min {*}$least]
+}
+
 # least vds - vdsat of each device over the window; BSIM4 reports both
 # in the device's own polarity, so PMOS figures need no sign change, and
 # ngspice names a saved device quantity v(@device[name])
