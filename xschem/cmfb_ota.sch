@@ -28,7 +28,7 @@ C {lab_pin.sym} 80 -200 0 0 {name=l6 sig_type=std_logic lab=ND}
 C {lab_pin.sym} 120 -230 0 1 {name=l7 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 120 -200 0 1 {name=l8 sig_type=std_logic lab=VDD}
 T {matched to M3} 170 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -50 0 0 {name=M1 W=20 L=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 -50 0 0 {name=M1 W=20 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -36,8 +36,9 @@ C {lab_pin.sym} -80 -80 0 1 {name=l9 sig_type=std_logic lab=ND}
 C {lab_pin.sym} -120 -50 0 0 {name=l10 sig_type=std_logic lab=VCM}
 C {lab_pin.sym} -80 -20 0 1 {name=l11 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} -80 -50 0 1 {name=l12 sig_type=std_logic lab=VSS}
-T {lvt, 20/2 for gm near 0.1 mS and low offset} -30 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -50 0 0 {name=M2 W=20 L=2 nf=1 mult=1
+T {lvt, 20/2 for gm near 0.1 mS and low offset,
+two fingers for the common-centroid row} -30 -70 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -50 0 0 {name=M2 W=20 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -64,7 +65,9 @@ C {lab_pin.sym} 80 100 0 0 {name=l22 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} 120 130 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 120 100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {wide for low Vdsat with inputs at 0.81 V} 170 80 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -50 0 0 {name=C1 model=cap_mim_m3_1 W=66 L=66 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 350 -50 0 0 {name=C1 model=cap_mim_m3_1 W=22 L=22 MF=9 spiceprefix=X}
 C {lab_pin.sym} 350 -80 0 1 {name=l25 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 350 -20 0 1 {name=l26 sig_type=std_logic lab=VSS}
-T {8.8 pF, dominant pole of the CM loop, 55 deg at typical and cold} 420 -70 0 0 0.15 0.15 {}
+T {8.8 pF, dominant pole of the CM loop, 55 deg at typical and cold;
+nine 22 um units of the area of one 66 um plate,
+as Magic generates MIM units up to 30 um} 420 -70 0 0 0.15 0.15 {}
