@@ -1,6 +1,8 @@
+# dc current of each branch in mA at the fast corner and 85 C, about a tenth
+# above the figures of `signoff sim signoff/cmfb_ota.toml open_loop --corner fast`.
+# TAIL, ND and OUT carry at most the whole VDD current, so their straps are
+# sized for it.
 array set current {
-    tail 0.0115
-    mirror 0.0115
     iota 0.0115
     vdd_rail 0.0115
     vss_rail 0.023
@@ -42,33 +44,33 @@ strip_tracks pair [list ND [list [+ $pair_y 2.5] 0.28] TAIL [list $pair_y 0.28] 
 gate_tracks pair $pair_y VCM VREF
 ring -$ring_x [- $pair_y 7.0] $ring_x [+ $pair_y 7.0] p
 
-# mirror M3 M4 on one shared source, a dummy finger each side
+# mirror as ABBA, A being the diode M3 and B M4, a dummy finger each side
 
-set ring_x 6.9
-set x [beside 2 2]
-fingers mirror xmirror sky130_fd_pr__pfet_01v8_lvt 8 2 0 $mirror_y {ND VDD OUT} {ND ND}
-dummy mirror xmirror_left sky130_fd_pr__pfet_01v8_lvt 8 2 -$x $mirror_y 1 -$ring_x
-dummy mirror xmirror_right sky130_fd_pr__pfet_01v8_lvt 8 2 $x $mirror_y 1 $ring_x
-strip_tracks mirror [list ND [list [+ $mirror_y 1.5] 0.28] VDD [list $mirror_y 0.28] \
-    OUT [list [- $mirror_y 1.5] 0.28]]
+set ring_x 9.2
+set x [beside 4 2]
+fingers mirror xmirror sky130_fd_pr__pfet_01v8_lvt 4 2 0 $mirror_y {ND VDD OUT VDD ND} {ND ND ND ND}
+dummy mirror xmirror_left sky130_fd_pr__pfet_01v8_lvt 4 2 -$x $mirror_y 1 -$ring_x
+dummy mirror xmirror_right sky130_fd_pr__pfet_01v8_lvt 4 2 $x $mirror_y 1 $ring_x
+strip_tracks mirror [list ND [list [+ $mirror_y 1.2] 0.28] VDD [list $mirror_y 0.28] \
+    OUT [list [- $mirror_y 1.2] 0.28]]
 gate_tracks mirror $mirror_y ND ND
 ring -$ring_x [- $mirror_y 6.0] $ring_x [+ $mirror_y 6.0] n
 rect nwell [- -$ring_x 0.265] [- $mirror_y 6.265] [+ $ring_x 0.265] [+ $mirror_y 6.265]
 
 # tail, mirror and output risers
 
-set y [tap_track tail,TAIL -1.2 tail]
-vstrap tail 3 -1.2 [- $y 0.2] [+ [tap_track pair,TAIL -1.2 tail] 0.2] 0.4
+set y [tap_track tail,TAIL -1.2 vdd_rail]
+vstrap vdd_rail 3 -1.2 [- $y 0.2] [+ [tap_track pair,TAIL -1.2 vdd_rail] 0.2] 0.4
 
-set low [tap_track pair,ND 3.6 mirror]
-tap_track mirror,ND 3.6 mirror
+set low [tap_track pair,ND 3.6 vdd_rail]
+tap_track mirror,ND 3.6 vdd_rail
 lassign [riser mirror ND 3.6] bottom top
-vstrap mirror 3 3.6 [- $low 0.2] [+ $top 0.2] 0.4
+vstrap vdd_rail 3 3.6 [- $low 0.2] [+ $top 0.2] 0.4
 
 set out_y [+ $mirror_y 7.5]
-set low [tap_track pair,OUT 1.2 mirror]
-tap_track mirror,OUT 1.2 mirror
-vstrap mirror 3 1.2 [- $low 0.2] [+ $out_y 0.2] 0.4
+set low [tap_track pair,OUT 1.2 vdd_rail]
+tap_track mirror,OUT 1.2 vdd_rail
+vstrap vdd_rail 3 1.2 [- $low 0.2] [+ $out_y 0.2] 0.4
 foreach net {ND TAIL} {
     lassign $track(pair,$net) x1 x2 y
     tag $net metal2 [+ $x1 0.15] $y
@@ -79,16 +81,17 @@ foreach net {ND TAIL} {
 
 set mim_x 49.0
 set mim_y 37.0
-device xc1 sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y 0 w 22 l 22 nx 3 ny 3
-set top [+ $mim_y 35.4]
-set bottom [- $mim_y 35.4]
+set rows 3
+device xc1 sky130_fd_pr__cap_mim_m3_1 $mim_x $mim_y 0 w 22 l 22 nx 3 ny $rows
+set top [+ $mim_y [* $rows 11.8]]
+set bottom [- $mim_y [* $rows 11.8]]
 foreach offset {-25.79 -0.73 24.33} {
     set x [+ $mim_x $offset]
-    rect metal4 [- $x 10.8] $top [+ $x 10.8] [+ $top 0.3]
+    rect metal4 [- $x 10.805] [- $top 1.2] [+ $x 10.805] [+ $top 0.3]
 }
 foreach offset {-13.39 11.67 36.73} {
     set x [+ $mim_x $offset]
-    rect metal4 [- $x 0.26] $bottom [+ $x 0.26] [- $bottom 0.3]
+    rect metal4 [- $x 0.26] [+ $bottom 1.0] [+ $x 0.26] [- $bottom 0.3]
 }
 rect metal4 [+ $mim_x -36.595] [+ $top 0.3] [+ $mim_x 35.135] [+ $top 1.3]
 rect metal4 [+ $mim_x -36.99] -1.0 [+ $mim_x 36.99] [- $bottom 0.3]

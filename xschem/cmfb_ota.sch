@@ -10,7 +10,7 @@ C {opin.sym} 500 -220 0 0 {name=p3 lab=OUT}
 C {ipin.sym} -500 -180 0 0 {name=p4 lab=IOTA}
 C {iopin.sym} -500 -140 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -500 -100 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -200 0 0 {name=M3 W=8 L=2 nf=1 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -200 0 0 {name=M3 W=8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -18,8 +18,9 @@ C {lab_pin.sym} -80 -170 0 1 {name=l1 sig_type=std_logic lab=ND}
 C {lab_pin.sym} -120 -200 0 0 {name=l2 sig_type=std_logic lab=ND}
 C {lab_pin.sym} -80 -230 0 1 {name=l3 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -80 -200 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {lvt, keeps ND high at slow -40 C, L=2 for matching} -30 -220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M4 W=8 L=2 nf=1 mult=1
+T {lvt, keeps ND high at slow -40 C, L=2 for matching,
+two fingers each for the ABBA mirror row} -30 -220 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M4 W=8 L=2 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
