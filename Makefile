@@ -33,6 +33,7 @@ include runs/lo_start.mk
 include runs/cm_current.mk
 include runs/model.mk
 include runs/noise.mk
+include runs/ota.mk
 include flow/flow.mk
 include doc/plots/plots.mk
 

@@ -1,0 +1,45 @@
+cismix common-mode loop against the compensation units
+
+.include $ROOT/build/runs/cmfb_ota_units.spice
+.param units=9
+
+* the cmfb deck's blocks and loads, with the loop opened at the OTA output
+xcore rfp rfn lop lon ifp ifn fp fn ibrf vlo vbp vcmfb vcas cms vdd 0 mixer_core
+xbias iref ibrf vbp vcas vlo vcmref iota idac vdd 0 bias
+xota cms vcmref otaout iota vdd 0 cmfb_ota
+xdac vdd 0 0 0 0 0 0 fp fn idac vdd 0 trim_dac
+xcmp ifp ifn 0 0 0 dec vdd 0 strongarm
+
+vdd vdd 0 {vdd}
+iref 0 iref 10u
+
+lbreak otaout vcmfb 1g
+cbreak vcmfb inject 1
+vinject inject 0 dc 0 ac 1
+
+rrfp rfp 0 50
+rrfn rfn 0 50
+rlop lop 0 25
+rlon lon 0 25
+
+cifp ifp 0 2p
+cifn ifn 0 2p
+cif ifp ifn 2p
+rif ifp ifn 50k
+
+.control
+set num_threads=1
+op
+ac dec 40 1 10g
+let loop = -v(otaout) / v(vcmfb)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+let core_db = db(v(cms) / v(vcmfb))
+meas ac loop_dc_db find loop_db at=1
+meas ac core_dc_db find core_db at=1
+meas ac unity_hz when loop_db=0 fall=1
+meas ac unity_deg find loop_deg at=unity_hz
+let phase_margin_deg = 180 + unity_deg
+print loop_dc_db core_dc_db phase_margin_deg
+.endc
+.end
