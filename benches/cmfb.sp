@@ -27,10 +27,6 @@ rif ifp ifn 50k
 
 .control
 set num_threads=1
-op
-let ota_tail_margin_v = @m.xota.xm5.msky130_fd_pr__nfet_01v8[vds] - @m.xota.xm5.msky130_fd_pr__nfet_01v8[vdsat]
-print ota_tail_margin_v
-
 ac dec 40 10k 10g
 let loop = -v(otaout) / v(vcmfb)
 let loop_db = db(loop)
