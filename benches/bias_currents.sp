@@ -1,7 +1,7 @@
 cismix bias currents against IREF
-.include $ROOT/build/netlist/mixer_core.spice
-.include $ROOT/build/netlist/cmfb_ota.spice
-.include $ROOT/build/netlist/trim_dac.spice
+.include $ROOT/build/layout/mixer_core_merged.spice
+.include $ROOT/build/layout/cmfb_ota_merged.spice
+.include $ROOT/build/layout/trim_dac_merged.spice
 
 * bias with an ammeter on each current port, its neighbours as in cismix
 xbias iref ibrf_bias vbp vcas vlo vcmref iota_bias idac_bias vdd_bias vss_bias bias

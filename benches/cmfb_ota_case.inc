@@ -1,7 +1,7 @@
 * cmfb_ota between its neighbours: bias feeds IOTA and the reference, the
 * core's sense resistors feed VCM and the core's CMFB devices load OUT
 
-.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/layout/bias_merged.spice
 
 xdut vcm vref out iota_ota vdd_ota vss_ota cmfb_ota
 vdd_ota vdd_ota 0 {vdd}

@@ -1,7 +1,7 @@
 cismix LO at the RF pins with the drawn core, LO alone
-.include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/cmfb_ota.spice
-.include $ROOT/build/netlist/trim_dac.spice
+.include $ROOT/build/layout/bias_merged.spice
+.include $ROOT/build/layout/cmfb_ota_merged.spice
+.include $ROOT/build/layout/trim_dac_merged.spice
 .include $ROOT/build/netlist/strongarm.spice
 .include $ROOT/spice/cismix.spice
 .include $ROOT/benches/gain_case.inc

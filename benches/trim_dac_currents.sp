@@ -1,7 +1,7 @@
 cismix trim DAC branch currents
-.include $ROOT/build/netlist/mixer_core.spice
-.include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/cmfb_ota.spice
+.include $ROOT/build/layout/mixer_core_merged.spice
+.include $ROOT/build/layout/bias_merged.spice
+.include $ROOT/build/layout/cmfb_ota_merged.spice
 
 * trim_dac with an ammeter on each dc port, its neighbours as in cismix
 xdac d5 d4 d3 d2 d1 d0 half fp_dac fn_dac idac_dac vdd_dac vss_dac trim_dac

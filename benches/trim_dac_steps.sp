@@ -1,5 +1,5 @@
 trim_dac output current over every code, with and without HALF
-.include $ROOT/build/netlist/bias.spice
+.include $ROOT/build/layout/bias_merged.spice
 
 xdut d5 d4 d3 d2 d1 d0 half fp fn idac vdd 0 trim_dac
 
