@@ -3,7 +3,7 @@ PYTHON_EXE ?= python3
 
 # every drawn block: one Magic script layout/BLOCK.tcl, which sources the
 # shared drawing procedures of layout/draw.tcl
-DRAWN := mixer_core
+DRAWN := mixer_core strongarm
 DRAWN_PLOTS := $(DRAWN:%=doc/%.png)
 
 .PHONY: layout plot

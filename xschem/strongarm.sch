@@ -12,7 +12,7 @@ C {ipin.sym} -1100 -140 0 0 {name=p5 lab=RST_N}
 C {opin.sym} 2400 -100 0 0 {name=p6 lab=DEC}
 C {iopin.sym} -1100 -60 0 0 {name=p7 lab=VDD}
 C {iopin.sym} -1100 -20 0 0 {name=p8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=18 L=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 W=18 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -21,7 +21,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=VSS}
 T {36 um2, pair sigma 1.3 mV} -60 40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=18 L=2 nf=2 mult=1
+T {four 4.5 um fingers, a pair of them in each quadrant of the common-centroid quad} -60 60 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=M2 W=18 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -417,7 +418,7 @@ C {lab_pin.sym} 2080 -150 0 0 {name=l178 sig_type=std_logic lab=O2}
 C {lab_pin.sym} 2120 -120 0 1 {name=l179 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -150 0 1 {name=l180 sig_type=std_logic lab=VSS}
 T {taper x2, drives the output net} 2040 -110 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M46 W=18 L=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M46 W=18 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
@@ -426,7 +427,7 @@ C {lab_pin.sym} -20 300 0 0 {name=l182 sig_type=std_logic lab=INP}
 C {lab_pin.sym} 20 330 0 1 {name=l183 sig_type=std_logic lab=CLKD}
 C {lab_pin.sym} 20 300 0 1 {name=l184 sig_type=std_logic lab=VSS}
 T {copy of M1 on CLKD, returns the channel charge M1 takes} -60 340 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=M47 W=18 L=2 nf=2 mult=1
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 300 0 0 {name=M47 W=18 L=2 nf=4 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
