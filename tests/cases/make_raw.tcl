@@ -195,6 +195,59 @@ proc cases::decisions {path evaluations} {
         [list cases::decision_sample $evaluations]
 }
 
+# the sweep of benches/strongarm_decision.sp through a comparator that says
+# positive above threshold_mv, moved by half of hysteresis_mv against its
+# last answer. One evaluation on every CLK rising edge from 200 ns, the
+# level and input changing 5 ns after each edge and DEC following 3 ns after
+# it; sign -1 swaps DEC, and an evaluation listed in undecided leaves DEC at
+# mid-rail.
+proc cases::sweep_levels {} {
+    set levels 1.5
+    for {set k 0} {$k <= 12} {incr k} {
+        lappend levels [expr {-1.5 + 0.25 * $k}]
+    }
+    for {set k 1} {$k <= 12} {incr k} {
+        lappend levels [expr {1.5 - 0.25 * $k}]
+    }
+    return $levels
+}
+
+proc cases::sweep_sample {answers t} {
+    set supply 1.8
+    set phase [expr {fmod($t, 100e-9)}]
+    set clk [expr {($t >= 100e-9 && $phase < 60e-9) ? $supply : 0.0}]
+    set enable [expr {$t >= 175e-9 ? $supply : 0.0}]
+    set levels [sweep_levels]
+    set last [expr {[llength $levels] - 1}]
+    set cycle [expr {min(max(int(floor(($t - 105e-9) / 100e-9)), 0), $last)}]
+    set level [lindex $levels $cycle]
+    set shown [expr {int(floor(($t - 203e-9) / 100e-9))}]
+    set dec 0.0
+    if {$shown >= 0} {
+        set dec [expr {[lindex $answers [expr {min($shown, $last)}]] * $supply}]
+    }
+    return [list [expr {0.9 + $level / 2000.0}] [expr {0.9 - $level / 2000.0}] $clk $enable $dec \
+        $supply $level]
+}
+
+proc cases::sweep {path threshold_mv {hysteresis_mv 0.0} {sign 1} {undecided {}}} {
+    set answers {}
+    set previous 0
+    set index 0
+    foreach level [sweep_levels] {
+        set bound [expr {$threshold_mv + ($previous ? -0.5 : 0.5) * $hysteresis_mv}]
+        set previous [expr {$level > $bound}]
+        set answer [expr {$sign > 0 ? $previous : !$previous}]
+        if {$index in $undecided} {
+            set answer 0.5
+        }
+        lappend answers $answer
+        incr index
+    }
+    write_raw $path {v(inp) v(inn) v(clk) v(en) v(dec) v(vdd) v(level)} 1e-9 2.78e-6 \
+        [list cases::sweep_sample $answers]
+}
+
 # comparator kickback: one entry {cm_rise_mv cm_fall_mv diff_mv taken} per
 # evaluation on the CLK rising edges from 200 ns, each kick a 3 ns pulse
 # after its edge. The input settles as 8 mV + slope (mV/ns) times the time
