@@ -119,11 +119,12 @@ foreach x {-25.0 25.0} {
     vstrap vss_rail 4 $x $vss_low $vss_high 0.8
 }
 
-# Every net of the core below the VDD rail is drawn as the mirror image of
-# its partner (DP and DN, QP and QN, INP and INN, M4 and M5 and so on), since
-# a tenth of a femtofarad more on one side of DP or QP moves the threshold by
-# about a millivolt. The two crossings that no mirror image can draw, DP with
-# DN and QP with QN, are adjacent tracks between like neighbours.
+# every device and net of the latch is drawn as the mirror image of its
+# partner (DP and DN, QP and QN, QPB and QNB, M4 and M5 and so on), because a
+# tenth of a femtofarad more on DP than on DN moves the threshold by about a
+# millivolt. The two crossings that no mirror image can draw, DP with DN and
+# QP with QN, are adjacent tracks between like neighbours. The input gates,
+# which move it far less, are only matched in length.
 
 # input pair as a 2 x 2 common-centroid quad, each quadrant two fingers of
 # one device, with a dummy at each row end. A is M1 (INP, DP) and B is M2
@@ -175,6 +176,8 @@ lassign [unit xm5 sky130_fd_pr__nfet_01v8 6 1 $latch_x $latch_y] m5_inner m5_out
 lassign [unit xm39 sky130_fd_pr__nfet_01v8 1 0.15 -$inverter_x $latch_y] m39_outer m39_inner m39_low m39_high
 lassign [unit xm41 sky130_fd_pr__nfet_01v8 1 0.15 $inverter_x $latch_y] m41_inner m41_outer m41_low m41_high
 ring -$ring_x 6.0 $ring_x 38.2 p
+
+# the ring ties to the bottom rail on its own
 foreach side {-1 1} {
     set x [expr {$side * 9.6}]
     vwire metal1 $x $vss_low 6.0 0.4
