@@ -2,7 +2,7 @@ cismix LO at the RF pins with the drawn core, LO alone
 .include $ROOT/build/layout/bias_merged.spice
 .include $ROOT/build/layout/cmfb_ota_merged.spice
 .include $ROOT/build/layout/trim_dac_merged.spice
-.include $ROOT/build/netlist/strongarm.spice
+.include $ROOT/build/layout/strongarm_merged.spice
 .include $ROOT/spice/cismix.spice
 .include $ROOT/benches/gain_case.inc
 

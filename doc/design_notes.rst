@@ -396,3 +396,37 @@ the runs. The repair cost 0.6 mW of supply power at typical, because the
 reference now carries a pair device's current, 0.6 dB of gain at fast and
 85 °C, where the CMFB part carries about 190 µA a side close to the fold
 node, and 3.4° of the worst phase margin (54.4° at typical and -40 °C).
+
+DAC steps read in a transient
+-----------------------------
+
+The first steps bench of trim_dac stepped the code every 50 ns in one
+transient. The gate node that every unit shares recovers over about 200 ns
+after each switching edge, with the largest glitches at the major carries, so
+half_step read 0.39 near code 0 and about 0.05 LSB of each step error came
+from settling. The steps bench now sweeps the 64 codes at DC, with and
+without HALF. The settling of the DAC into the IF load is judged by the
+dac_settling row of signoff/cismix.toml, which reads 0.19 mV 140 ns after a
+16-unit step at typical with the extracted trim_dac (`signoff sim
+signoff/cismix.toml dac_step --corner typical`).
+
+DAC step error on the merged extraction
+---------------------------------------
+
+On the merged extraction of trim_dac the step error reads 0.060 LSB at slow
+and 0.065 LSB at fast, against 0.02 to 0.03 LSB on the schematic, where each
+unit is its own device. The kit's corner models move a device's threshold by
+an amount that depends on its width, and the merge turns each bit into one
+device of the bit's whole width while bit 0 stays a single 4 µm unit, so bit
+0 and the half-LSB unit read about 1.3 % low against the other bits. The
+drawn array is not the cause, and the units on silicon are identical. The
+effect is kept, because it errs on the side of a larger error, and the
+step_error row's reason states it.
+
+Compensation plates of the OTA
+------------------------------
+
+The first drawing of the OTA's compensation MIM joined the units' plates only
+when there were three rows of them, so a one-row array was open in LVS. The
+joining bars now overlap each unit's own plate and bottom contact for any
+number of rows.
