@@ -124,8 +124,8 @@ branch current to the capacity of a cut cluster or strap on its path
 
 The figures come from `signoff run signoff/BLOCK.toml` on the merged
 extraction of each leaf. The strongarm decision bench also prints the
-threshold of the comparator in 0.25 mV steps: 0.025 mV at typical, 0.035 mV
-at slow and 0.264 mV at fast.
+threshold of the comparator in 0.25 mV steps: 0.124 mV at typical, 0.124 mV
+at slow and 0.374 mV at fast.
 
 bias
 ----
@@ -206,15 +206,60 @@ the axis in metal4. The two crossings that no mirror image can draw, DP with
 DN and QP with QN, are adjacent tracks between like neighbours. The clock
 gate, the reset, the SR latch and the output buffer sit in one row pair above
 the shared VDD rail. The current table holds the supply and CLK currents
-averaged over a clock period while the comparator decides, and reads 0.923
+averaged over a clock period while the comparator decides, and reads 0.919
 at worst. The current density reads 0.062.
+
+The input wiring cannot be drawn as mirror images, because the lower row of
+the quad has INN on the left and INP on the right while the pins lie the
+other way round. It is balanced instead, so that INP and INN see the same
+coupling to CLKD, DP, DN and TAIL. The lower row takes each quadrant's gates
+on its own track, drawn on across that quadrant's tail strips, and the two
+inputs cross to their risers on two tracks below, which those tracks screen
+from the row. The charge-return row reads INN INP INP INN INP INN INN INP, so
+its halves are mirror images with the inputs exchanged. INP takes its gates
+on one track at the top of that row and INN on one at the bottom, and both
+input risers run past the row, so each crosses the CLKD track once. Each CLKD
+strip of that row is contacted at its middle alone (a fifth of the diffusion
+contact and a single via), which keeps its metal away from the gates. The
+merged extraction (`make build/layout/strongarm_merged.spice`) gives the
+wiring couplings below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Coupling (fF)
+     - INP
+     - INN
+   * - CLKD
+     - 1.519
+     - 1.511
+   * - own drain (DP for INP, DN for INN)
+     - 1.978
+     - 1.986
+   * - other drain
+     - 0.491
+     - 0.500
+   * - TAIL
+     - 2.420
+     - 2.407
+
+With the extracted comparator, the calibration bench at slow with two
+mismatch samples (`signoff sim signoff/cismix.toml cal --corner slow
+--samples 2`) reads kick_cm 15.5 mV, kick_diff 2.40 mV and decision_error
+1.13 mV. The same run with strongarm simulated from its schematic reads
+13.0 mV, 1.67 mV and 0.74 mV. The differential kick of a small residual is
+the same in both (1.1 mV to 1.3 mV), and the largest one comes with the
+40 mV residual of an early trial.
+It follows the common-mode kick, which is larger than the schematic's because
+the wiring on DP, DN and CLKI slows the discharge of the pair, so that the
+return of M46 and M47 leads it.
 
 The decision bench drives the comparator from the IF-side impedance of the
 core with the IF load, at a common mode of VDD/2, with its own gated clock,
 through a rising and a falling sweep of the input in 0.25 mV steps. A tenth
 of a femtofarad more wiring on DP than on DN moves the threshold by about
 1.1 mV, so every node of the latch is drawn as the mirror image of its
-partner, and DP and DN read 13.794 fF and 13.795 fF in the extraction.
+partner, and DP and DN read 13.703 fF and 13.707 fF in the extraction.
 
 The planted fault input_quadrant_narrow draws and netlists one quadrant of M1
 with 4 µm fingers, which moves the threshold by about +6 mV. decision_errors

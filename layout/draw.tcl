@@ -174,10 +174,11 @@ proc pitch {l} {
 
 # a generated row of fingers, nodes naming its nf + 1 strips and gates its nf
 # gates. "-" leaves one unconnected and "=" ties a dummy gate in metal1 to the
-# strips beside it, which must be of the same net.
-proc fingers {row name cell w l cx cy nodes gates} {
+# strips beside it, which must be of the same net. Further arguments go to the
+# kit's generator.
+proc fingers {row name cell w l cx cy nodes gates args} {
     set nf [llength $gates]
-    device $name $cell $cx $cy 0 w $w l $l nf $nf guard 0
+    device $name $cell $cx $cy 0 w $w l $l nf $nf guard 0 {*}$args
     set p [pitch $l]
     select cell $name
     set width [expr {([lindex [box values] 2] - [lindex [box values] 0]) * 0.005}]

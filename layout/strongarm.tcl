@@ -123,8 +123,10 @@ foreach x {-25.0 25.0} {
 # partner (DP and DN, QP and QN, QPB and QNB, M4 and M5 and so on), because a
 # tenth of a femtofarad more on DP than on DN moves the threshold by about a
 # millivolt. The two crossings that no mirror image can draw, DP with DN and
-# QP with QN, are adjacent tracks between like neighbours. The input gates,
-# which move it far less, are only matched in length.
+# QP with QN, are adjacent tracks between like neighbours. The input tracks
+# cannot all be mirror images, so they are drawn to give INP and INN the same
+# coupling to CLKD, DP, DN and TAIL, because any difference puts a
+# differential kick on the IF outputs at every clock edge.
 
 # input pair as a 2 x 2 common-centroid quad, each quadrant two fingers of
 # one device, with a dummy at each row end. A is M1 (INP, DP) and B is M2
@@ -152,18 +154,37 @@ foreach row {lower upper} cy [list $lower_y $upper_y] order {{B A} {A B}} {
 }
 
 # the upper row takes its gates at the top, where the drain risers of both
-# rows cross them alike; the lower row takes them at the bottom
+# rows cross them alike. The lower row takes them at the bottom on a track
+# under each quadrant, drawn on across its tail strips, and crosses over to
+# the far riser on two tracks below, which the quadrant tracks screen from
+# the row.
 pad_track upper $upper_y INP top
 pad_track upper $upper_y INN top
 pad_track lower $lower_y INN bottom
-pad_track lower $lower_y INP bottom -0.5
+pad_track lower $lower_y INP bottom
+set pad_y [lindex $track(lower,INN,bottom) 2]
+set inner_gate [expr {$quadrant - [pitch 2] / 2.0}]
+set outer_strip [expr {$quadrant + [pitch 2]}]
+foreach side {-1 1} net {INN INP} y [list [- $pad_y 0.5] [- $pad_y 1.0]] {
+    hwire metal2 [expr {$side * ($outer_strip + 0.3)}] [expr {$side * 0.1}] $pad_y 0.28
+    set x [expr {$side * $inner_gate}]
+    rect metal1 [- $x 0.13] $y [+ $x 0.13] $pad_y
+    gate_via $x $y
+    hwire metal2 [- $x 0.3] [+ $x 0.3] $y 0.28
+    set track(lower,$net,cross) [list [- $x 0.3] [+ $x 0.3] $y]
+}
 
 # M46 and M47 return the channel charge of the pair to its gates, in one row
-# whose ends read the same
+# whose halves are mirror images with INP and INN exchanged. INP takes its
+# gates on one track at the top and INN on one at the bottom, so each sees
+# the same CLKD wiring at the same distance. The CLKD strips carry only the
+# channel charge, so each is contacted at its middle alone, which keeps its
+# metal away from the gates.
 set kick_y 26.0
-fingers kick xkick $lvt 4.5 2 0 $kick_y [lrepeat 9 CLKD] {INP INN INN INP INP INN INN INP}
+fingers kick xkick $lvt 4.5 2 0 $kick_y [lrepeat 9 CLKD] {INN INP INP INN INP INN INN INP} \
+    viasrc 10 viadrn 10 diffcov 20
 strip_tracks kick [list CLKD [list $kick_y 0.28]]
-gate_tracks kick $kick_y {INP INN} {INP INN}
+gate_tracks kick $kick_y INP INN
 
 # latch nmos M4 and M5 with their sources outside, and M39 and M41, the
 # inverters that QP and QN drive, beyond them
@@ -220,15 +241,16 @@ foreach key {lower,TAIL upper,TAIL} {
 vwire metal3 0 [+ $tail_y 0.2] [+ [lindex $track(upper,TAIL) 2] 0.2] 0.4
 cut 2 0 [+ $tail_y 0.4]
 
-# INP and INN from the bottom edge to every row that they gate
+# INP and INN from the bottom edge to every row that they gate. Both run on
+# to the top of the charge-return row, so that INN crosses the CLKD track as
+# INP does on its way to the top.
 
-foreach side {-1 1} net {INP INN} {
+foreach side {-1 1} net {INP INN} kick {top bottom} {
     set x [expr {$side * 7.6}]
-    set ys {}
-    foreach key [list upper,$net,top lower,$net,bottom kick,$net,top] {
-        lappend ys [tap_track $key $x]
+    foreach key [list upper,$net,top lower,$net,cross kick,$net,$kick] {
+        tap_track $key $x
     }
-    vwire metal3 $x $bottom [+ [tcl::mathfunc::max {*}$ys] 0.2] 0.4
+    vwire metal3 $x $bottom [+ [lindex $track(kick,INP,top) 2] 0.2] 0.4
     pin $net metal3 [- $x 0.2] $bottom [+ $x 0.2] [+ $bottom 1.0]
 }
 
@@ -285,7 +307,7 @@ foreach side {-1 1} net {DP DN} strip [list $m4_outer $m5_outer] {
 
 # CLKD from the kick row up to the logic on two mirrored risers
 
-set clkd_x 8.5
+set clkd_x 8.9
 foreach side {-1 1} {
     stack [expr {$side * $clkd_x}] $kick_y 2 4
 }
