@@ -1,23 +1,61 @@
 CI time
 =======
 
-`make test` runs the Tcl tests and then the two sign-off configurations side
+`make test` runs the Tcl tests and then the six sign-off configurations side
 by side, each into its own log. signoff/cismix.toml runs the benches of the
-whole mixer with the core from the project's merged extraction at three
+whole mixer with every leaf from the project's merged extraction at three
 corners. The gain, s11, cmfb, cm_step, cm_range and startup rows run each
 corner at -40 °C and 85 °C, the gain_typical and power rows add the typical
 corner at 27 °C, the calibration rows run 10 mismatch samples at each corner,
 and dac_step, the noise bench and the model bench run once at each corner.
 The logic bench, the reset test and the OpenROAD flow run once. The planted
-faults rerun startup, half_step (dac_step at each corner), logic_bench and
+faults rerun half_step (dac_step at each corner), logic_bench and
 logic_reset. signoff/mixer_core.toml runs DRC, LVS, core_gain at three
 corners and both temperature ends, lo_leak over 10 mismatch samples at each
 corner, the current-table operating point and the current-density check, and
-its planted faults rerun LVS and the current-density check. Every ngspice run
-uses one thread.
+its planted faults rerun LVS and the current-density check. The four other
+leaves' configurations run DRC, LVS, their own short benches at three
+corners and one planted fault each, in about a minute together. Every
+ngspice run uses one thread.
 
 Measured CI
 -----------
+
+`bash .ci/run` on a fresh clone of commit fd10124 with an empty HOME, with
+every leaf drawn and extracted, took 26 min 55 s of wall time (1615 s) and
+189.8 min of user CPU time (11 391 s) on this machine (8 cores), with no
+other job running, and all six configurations ended in SIGNOFF PASS. Within
+it the spec check of signoff/cismix.toml took 1414 s and its three planted
+faults 146 s, and the spec check of signoff/mixer_core.toml 547 s, while the
+first configuration ran. The first run with every leaf extracted, on a fresh
+clone of commit 41e306f before the comparator's input couplings were
+balanced, took 26 min 18 s and 181.2 CPU minutes, with one helper process
+using at most one core beside it for short runs of the comparator's own
+benches, and also ended in SIGNOFF PASS everywhere.
+
+The gain in CPU time against the run at 008e923 below (318.4 CPU minutes)
+comes mostly from the merged extraction of trim_dac. Its schematic has 116
+transistors, a device for every unit source, switch and driver, and the
+merge makes one device of each bit's units, 51 in all, against about 200 in
+the whole mixer before. Two calibration samples at slow (`/usr/bin/time
+signoff sim signoff/cismix.toml cal --corner slow --samples 2 -j 2`) took
+528 s of user CPU time with the schematic trim_dac, cmfb_ota and strongarm,
+365 s with trim_dac and cmfb_ota extracted and 402 s with strongarm
+extracted too, whose extraction adds its wiring capacitance and keeps its
+device count (49 and 50). The gain case at typical and 27 °C took 106 s
+against 133 s on a shared machine.
+
+The share of each bench in the run at fd10124, read from the times at which
+each run folder was written (about two runs a core while the configurations
+ran, so these are wall times of shared cores), is 7 256 s for the 30
+calibration runs, 4 138 s for the three runs of the noise bench, 3 854 s for
+the three runs of the model bench, 2 691 s for lo_leak, 1 765 s for the gain
+runs and 1 504 s for core_gain, 693 s for cm_step and 406 s for cm_range.
+A noise run takes about 23 minutes of shared wall time, so it is the longest
+single run and sets the end of the configuration if it starts late.
+
+Earlier runs
+------------
 
 `bash .ci/run` on a fresh clone of commit eedeeb4 with an empty HOME took
 41 min 48 s of wall time (2508 s) and 296.4 min of user CPU time (17786 s) on
@@ -29,7 +67,7 @@ while the first configuration ran. A second run on a fresh clone of commit
 008e923, whose changes after eedeeb4 are documents, row reasons and one
 refactor of the calibration post step, took 45 min 0 s (2700 s) and
 318.4 CPU minutes, passed with both configurations in SIGNOFF PASS, and gave
-the same worst figures to the printed digits. The 30-minute aim is missed.
+the same worst figures to the printed digits. The 30-minute aim was missed.
 
 Two causes add up. The machine of this run is slower than that of the
 earlier record: the gain case at typical and 27 °C (`signoff sim
@@ -62,8 +100,9 @@ is taken, which was not done.
 Levers
 ------
 
-The levers below were taken for the record at ee94c92. The CPU times are of
-single ngspice runs of `signoff sim` on the machine of that record.
+The first three levers below were taken for the record at ee94c92, and
+their CPU times are of single ngspice runs of `signoff sim` on the machine of
+that record. The last two came with the drawn leaves.
 
 .. list-table::
    :header-rows: 1
@@ -87,6 +126,14 @@ single ngspice runs of `signoff sim` on the machine of that record.
    * - shorter time steps or settling times
      - not taken, so no side-by-side check of codes, gain and phase margin
        was needed
+   * - every leaf is simulated from its merged extraction, trim_dac as 51
+       devices in place of its 116 schematic transistors
+     - two calibration samples at slow: 365 s of CPU time against 528 s
+       with the schematic leaves, on this machine
+   * - the planted circuit faults sit in the leaves' own configurations,
+       whose benches run in seconds; vbp_replica_half was dropped once bias
+       was drawn, and iref_diode_half in signoff/bias.toml takes its place
+     - the three faults of signoff/cismix.toml took 147 s
 
 The new benches add about 10 CPU minutes (cm_step, six runs of about 90 s)
 and a few seconds (noise, current density). The calibration runs are still

@@ -103,18 +103,21 @@ their mismatch first, so their samples have other comparator devices.
 
 `make comparator-offset` runs `signoff run runs/comparator.toml -j 2`, which
 simulates 10 fixed-seed mismatch samples at the typical, slow and fast
-corners of signoff/cismix.limits.toml on the schematic. Each sample takes
-about 7 CPU minutes. The configuration holds the sigma to at most 2 mV and
+corners of signoff/cismix.limits.toml with every leaf from its merged
+extraction, as the cal bench does. Each sample takes about 6 CPU minutes. The configuration holds the sigma to at most 2 mV and
 the mean to within ±1 mV.
 
 Results
 -------
 
-The table gives two runs on the schematic. The first, before M46 to M49
-were added, took the typical and slow samples from `make comparator-offset`
-and the fast samples from `signoff sim runs/comparator.toml
-comparator_offset --corner fast`. The second is `make comparator-offset
-COMPARATOR_JOBS=8` with M46 to M49 in place. The four added devices draw
+The table gives two runs on the schematic and one on the drawn comparator.
+The first, before M46 to M49 were added, took the typical and slow samples
+from `make comparator-offset` and the fast samples from `signoff sim
+runs/comparator.toml comparator_offset --corner fast`. The second is `make
+comparator-offset COMPARATOR_JOBS=8` with M46 to M49 in place. The third is
+`make comparator-offset COMPARATOR_JOBS=6` at commit 23bfbd8, with every leaf
+from its merged extraction and the input couplings of strongarm balanced
+(doc/leaves.rst). The four added devices draw
 mismatch too, so the same seed gives the other devices other draws, and the
 two runs are different sets of samples. The sigma is that of the 10 samples
 (n - 1).
@@ -164,14 +167,36 @@ two runs are different sets of samples. The sigma is that of the 10 samples
      - 1.29
      - -1.57
      - 2.56
+   * - extracted
+     - typical
+     - 0.50
+     - 0.92
+     - -0.78
+     - 2.15
+   * - extracted
+     - slow
+     - 0.32
+     - 0.93
+     - -1.18
+     - 2.15
+   * - extracted
+     - fast
+     - 0.74
+     - 0.91
+     - -0.58
+     - 2.15
 
-The sigma keeps the 2 mV of the budget at every corner in both runs, and the
-mean stays within ±1 mV. The spread between the two runs (0.98 mV against
+The sigma keeps the 2 mV of the budget at every corner in all three runs,
+and the mean stays within ±1 mV. On the extracted comparator the mean leans
+positive. The mismatch-free drawn block reads a threshold of 0.12 mV at
+typical and slow and 0.37 mV at fast in its own decision bench, in steps of
+0.25 mV (doc/leaves.rst), and the mean of 10 samples has a spread of about
+0.3 mV. The spread between the two runs (0.98 mV against
 1.21 mV at typical, 1.92 mV against 1.29 mV at fast) is what 10 samples of
 other draws give, and says nothing of the change itself. The ramp moves by 0.4 mV a clock
 cycle, so each offset is read to about ±0.2 mV, and the hysteresis of every
-sample of both runs lies between -0.22 mV and +0.19 mV, within one step, so the
-comparator shows no memory.
+sample of the three runs lies between -0.22 mV and +0.19 mV, within one step,
+so the comparator shows no memory.
 
 Kickback in the calibration
 ---------------------------

@@ -44,8 +44,8 @@ Block diagram
                     |                              ^
                     +----> TRIM[5:0], DONE         +---- CLK, RST_N
 
-mixer_core holds rf_gm, lo_quad and fold_out and is the drawn part of the IP.
-bias, cmfb_ota, trim_dac and strongarm are schematic cells, and sar_cal is
+mixer_core holds rf_gm, lo_quad and fold_out. It and bias, cmfb_ota,
+trim_dac and strongarm are drawn transistor by transistor, and sar_cal is
 SystemVerilog, placed and routed on sky130_fd_sc_hd.
 
 Ports
@@ -163,10 +163,10 @@ row's bench runs them, at -40 °C and 85 °C as well. A row that names samples
 takes that statistic over 10 fixed-seed mismatch samples at each corner first.
 An empty cell is not recorded by the run.
 
-The view says what was simulated. Extracted means mixer_core from the
-project's own extraction of its layout, capacitance only, with each device's
-fingers merged through nf and the total width, and bias, cmfb_ota, trim_dac
-and strongarm from their schematics. Layout means a check of the drawn GDS. Schematic means every analog cell from its
+The view says what was simulated. Extracted means every leaf (mixer_core,
+bias, cmfb_ota, trim_dac and strongarm) from the project's own extraction of
+its layout, capacitance only, with each device's fingers merged through nf
+and the total width. Layout means a check of the drawn GDS. Schematic means every analog cell from its
 schematic. Model means the real-number SystemVerilog model in Icarus, with
 parameters fitted from block benches of the schematic at the same corner.
 
@@ -177,9 +177,9 @@ parameters fitted from block benches of the schematic at the same corner.
      - Command
      - Corners
    * - CI
-     - `signoff run signoff/cismix.toml` and `signoff run
-       signoff/mixer_core.toml` in the CI run of a fresh clone at commit
-       eedeeb4, read from their tables and run logs
+     - `signoff run` of signoff/cismix.toml, signoff/mixer_core.toml and
+       the four leaves' configurations in the CI run of a fresh clone at
+       commit fd10124, read from their tables and run logs
      - every corner; gain, core_gain, S11, CMFB, CM step and start-up rows
        also at -40 °C and 85 °C; calibration rows 10 samples at each corner;
        model, noise and dac_step at each corner's own temperature; the
@@ -190,14 +190,15 @@ parameters fitted from block benches of the schematic at the same corner.
      - typical
    * - gain spread
      - `signoff sim signoff/cismix.toml gain --samples 10 --corner
-       typical,slow,fast`, the CI's ten draws
+       typical,slow,fast` at commit fd10124, the CI's ten draws
      - every corner at its own temperature, 10 samples
    * - LO start
-     - `make lo-start` (runs/lo_start.toml)
+     - `make lo-start` (runs/lo_start.toml), extracted core with the other
+       leaves from their schematics, before they were drawn
      - every corner, and 8 samples at slow
    * - comparator
-     - `make comparator-offset COMPARATOR_JOBS=8`, with M46 to M49 in
-       strongarm
+     - `make comparator-offset COMPARATOR_JOBS=6` at commit 23bfbd8, every
+       leaf from its merged extraction
      - every corner, 10 samples
 
 Rows with an empty Typ cell run only at -40 °C and 85 °C.
@@ -215,41 +216,41 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - View
      - Run
    * - conversion gain, RF at -30 dBm
-     - 17.55
-     - 19.29
+     - 17.52
+     - 19.27
      - 20.80
      - dB
      - ≥ 16 at typical, ≥ 12
      - extracted
      - CI
    * - conversion gain, RF at -30 dBm, sigma over 10 mismatch samples
-     - 0.12
-     - 0.12
-     - 0.19
+     - 0.11
+     - 0.11
+     - 0.18
      - dB
      -
      - extracted
      - gain spread
    * - conversion gain, RF at -30 dBm
-     - 17.34
-     - 19.25
+     - 17.30
+     - 19.22
      - 20.88
      - dB
      -
      - model
      - CI
    * - model gain against the transistors, magnitude
-     - 0.009
-     - 0.009
-     - 0.187
+     - 0.019
+     - 0.019
+     - 0.196
      - dB
      - ≤ 1
      - model, schematic
      - CI
    * - input 1 dB compression point
-     - -11.75
-     - -9.54
-     - -6.71
+     - -11.77
+     - -9.53
+     - -6.62
      - dBm
      - ≥ -15, stretch
      - model
@@ -279,7 +280,7 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - extracted
      - CI
    * - supply power, each corner at 85 °C
-     - 3.21
+     - 3.22
      - 3.73
      - 4.32
      - mW
@@ -303,73 +304,73 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - extracted
      - CI
    * - noise figure, double sideband, estimate
-     - 16.67
-     - 18.40
-     - 19.78
+     - 16.66
+     - 18.39
+     - 19.77
      - dB
      - ≤ 21
      - schematic
      - CI
    * - noise figure, single sideband, estimate
-     - 19.68
-     - 21.41
-     - 22.79
+     - 19.67
+     - 21.40
+     - 22.78
      - dB
      -
      - schematic
      - CI
    * - output common mode against 0.5·VDD, 2 µs after a supply ramp
-     - 0.12
+     - 0.01
      -
-     - 0.95
+     - 0.63
      - mV
      - ≤ 20
      - extracted
      - CI
    * - common-mode loop phase margin, LO at rest
-     - 54.4
+     - 54.8
      -
-     - 62.6
+     - 63.0
      - °
      - ≥ 45
      - extracted
      - CI
    * - common-mode loop unity-gain frequency, LO at rest
-     - 2.72
+     - 2.57
      -
-     - 4.24
+     - 4.01
      - MHz
      -
      - extracted
      - CI
    * - common-mode step undershoot, LO running
-     - 3.3
+     - 3.1
      -
-     - 15.5
+     - 15.0
      - %
      - ≤ 20
      - extracted
      - CI
    * - IF common mode against VCMREF at the release of RST_N, 10 samples
-     - -6.2
+     - -4.9
      -
-     - 5.8
+     - 8.4
      - mV
      - ±20
      - extracted
      - CI
    * - IF common mode against VCMREF after DONE, 10 samples
-     - -6.1
+     - -5.0
      -
-     - 2.7
+     - 1.7
      - mV
      - ±20
      - extracted
      - CI
    * - IF common-mode error with four sigma of common-mode current injected
-     - 2.6
+     - 2.9
      -
-     - 8.8
+     - 10.4
      - mV
      - ≤ 15
      - extracted
@@ -383,15 +384,15 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - extracted
      - LO start
    * - offset after trim, worst of 10 samples
-     - 2.6
-     - 3.4
-     - 4.5
+     - 2.4
+     - 2.4
+     - 3.2
      - mV
      - ≤ 15
      - extracted
      - CI
    * - offset before trim, sigma of 10 samples
-     - 17.2
+     - 17.0
      - 19.1
      - 20.6
      - mV
@@ -407,7 +408,7 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - extracted
      - CI
    * - final trim code over 10 samples
-     - 23
+     - 22
      -
      - 40
      -
@@ -415,81 +416,81 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - extracted
      - CI
    * - largest settled input decided wrongly, worst of 10 samples
-     - 1.01
-     - 1.09
-     - 1.98
+     - 1.13
+     - 1.20
+     - 1.29
      - mV
      - ≤ 3.8
      - extracted
      - CI
    * - IF common-mode kick at a gated CLK edge, worst of 10 samples
-     - 13.6
-     - 18.0
-     - 21.9
+     - 15.8
+     - 20.0
+     - 22.0
      - mV
      - ≤ 30
      - extracted
      - CI
    * - IF differential kick after a decision, worst of 10 samples
-     - 1.83
-     - 2.30
-     - 3.12
+     - 2.40
+     - 2.51
+     - 3.19
      - mV
      - ≤ 4
      - extracted
      - CI
    * - trim step of one LSB at the IF outputs
-     - 3.16
-     - 3.63
-     - 3.87
+     - 3.20
+     - 3.64
+     - 3.81
      - mV
      -
      - extracted
      - CI
    * - half-LSB step over the LSB step
-     - 0.4942
-     - 0.4973
+     - 0.4975
+     - 0.4986
      - 0.4990
      -
      - 0.4 to 0.6
      - extracted
      - CI
    * - residual of a 16-unit trim step after 140 ns
-     - 0.07
-     - 0.15
-     - 0.26
+     - 0.09
+     - 0.20
+     - 0.33
      - mV
      - ≤ 1.8
      - extracted
      - CI
    * - comparator input offset, sigma of 10 samples
-     - 1.08
-     - 1.21
-     - 1.29
+     - 0.91
+     - 0.92
+     - 0.93
      - mV
      - ≤ 2
-     - schematic
+     - extracted
      - comparator
-   * - least Vsd - Vsat of a trim DAC unit
-     - 0.22
-     - 0.26
-     - 0.30
+   * - fold nodes below VDD over the gain window
+     - 0.35
+     - 0.40
+     - 0.46
      - V
-     - ≥ 0.05
+     - ≥ 0.3
      - extracted
      - CI
-   * - OTA tail Vds - Vdsat
-     - 0.136
+   * - OTA tail range, fall of both inputs for a 5 % drop of its current
+     - 131
      -
-     - 0.336
-     - V
-     - ≥ 0.05
+     - 344
+     mV
+     - ≥ 65
      - extracted
      - CI
    * - OTA output from the nearer rail, LO at rest
      - 0.55
      -
-     - 0.78
+     - 0.79
      - V
      - ≥ 0.2
      - extracted
@@ -560,27 +561,29 @@ Rows with an empty Typ cell run only at -40 °C and 85 °C.
      - CI
 
 The gain at typical is 19.3 dB at 27 °C, 20.2 dB at -40 °C and 18.7 dB at
-85 °C, and its sigma over 10 mismatch samples is 0.12 dB at typical, 0.19 dB
-at slow and 0.14 dB at fast. The least gain is at the fast corner and 85 °C and the greatest at the
+85 °C, and its sigma over 10 mismatch samples is 0.11 dB at typical, 0.18 dB
+at slow and 0.13 dB at fast. The least gain is at the fast corner and 85 °C and the greatest at the
 slow corner and -40 °C. The limit of 16 dB holds at the typical corner and
 27 °C, and that of 12 dB at every corner and both temperature ends.
 
 The model gain, its difference from the transistors and the model's
 compression point come from the model bench, whose own transistor gain case
-runs on the schematic core with estimated wire loads. That transistor gain is
-19.26 dB at typical, 20.76 dB at slow and 17.53 dB at fast. The transistor
+runs on the schematic core with estimated wire loads and the other leaves
+extracted. That transistor gain is 19.24 dB at typical, 20.76 dB at slow and
+17.50 dB at fast. The transistor
 compression point is interpolated linearly between the points at -10 dBm and
 -5 dBm of the gain curve, so it is coarse. The IF output pole is the model's
 fitted time constant from fold_out with the full IF load and the comparator,
-24.1 ns at typical, 26.6 ns at slow and 21.1 ns at fast. The comparator's
+24.3 ns at typical, 26.9 ns at slow and 21.2 ns at fast. The comparator's
 charge-return devices M46 and M47 add about 0.3 pF of gate capacitance to
 each IF output, which is part of that load.
 
 The noise figure is an estimate in parts from .noise runs of the schematic
-core with its wire estimates, with the quad held in one LO phase, because
-ngspice has no periodic noise analysis (doc/noise.rst). At typical the IF
-noise of 69.8 nV/√Hz splits into 47.4 nV/√Hz after the quad, 46.2 nV/√Hz from
-rf_gm, 20.3 nV/√Hz from the switches and 8.5 nV/√Hz from the source. The
+core with its wire estimates and the other leaves extracted, with the quad
+held in one LO phase, because ngspice has no periodic noise analysis
+(doc/noise.rst). At typical the IF noise of 69.6 nV/√Hz splits into
+47.3 nV/√Hz after the quad, 46.2 nV/√Hz from rf_gm, 20.2 nV/√Hz from the
+switches and 8.5 nV/√Hz from the source. The
 fold sources M7 and M8 and the pair M1 and M2 give about 40 % of the noise
 power each. A seeded trrandom transient of one commutated path read 0.61 dB
 over the estimate (`make noise-check`, typical, run once).
@@ -609,13 +612,13 @@ of a decision that the search takes, with the DAC's settling removed
 (doc/comparator_offset.rst).
 
 The trim step is the IF output step of bit 0 in the dac_step bench, with the
-LO running and RF silent, so the trim range of 63 steps is about ±114 mV at
-typical, ±122 mV at slow and ±99 mV at fast. The model bench fits 3.62 mV,
-3.93 mV and 3.07 mV from its fold bench, which holds the quad in one LO
+LO running and RF silent, so the trim range of 63 steps is about ±115 mV at
+typical, ±120 mV at slow and ±101 mV at fast. The model bench fits 3.61 mV,
+3.93 mV and 3.05 mV from its fold bench, which holds the quad in one LO
 phase. The slack of sar_cal comes from the
 routed layout with parasitics extracted by OpenRCX, at the ss -40 °C 1.60 V
-and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3867 searches
-with a worst in-range residual of 2.065 mV against its bound of 2.163 mV, and
+and ff -40 °C 1.95 V Liberty corners. The logic bench ran 3861 searches
+with a worst in-range residual of 2.074 mV against its bound of 2.163 mV, and
 the reset test found no unknown output or register in its six cases.
 
 Calibration
@@ -627,7 +630,8 @@ RST_N until DONE rises. RST_N must be released at least 200 ns after the LO
 reaches its level. With the LO started from rest to 0 dBm at time zero, the
 IF common mode stays within 20 mV of VCMREF from 128 ns at fast, 129 ns at
 typical and 147 ns at slow, and from 156 ns at worst over 8 slow mismatch
-draws (`make lo-start`, extracted core, doc/common_mode.rst). The cal bench
+draws (`make lo-start`, extracted core with the other leaves from their
+schematics, doc/common_mode.rst). The cal bench
 applies the supply at its full value and starts the LO at time zero and
 releases RST_N at 255 ns, and the start-up bench finds the output common mode
 settled 2 µs after a 1 µs supply ramp. While RST_N is low
@@ -719,17 +723,18 @@ DONE and TRIM are driven to VSS and VDD with 200 ps edges.
 
    Differential IF offset, averaged over every five LO periods, and the trim
    code against time for mismatch sample 2 of the cal bench at the typical
-   corner, extracted core (`signoff sim signoff/cismix.toml cal --corner
-   typical --samples 2`, plotted by doc/plots/calibration.tcl). The offset is
-   13.6 mV before trim and 1.60 mV after it, at code 28 after 15 cycles.
+   corner, every leaf extracted (`signoff sim signoff/cismix.toml cal
+   --corner typical --samples 2`, plotted by doc/plots/calibration.tcl). The
+   offset is 13.9 mV before trim and 2.39 mV after it, at code 29 after 15
+   cycles.
 
 The offset starts at about 74 mV when the LO starts at time zero and settles
-to 13.6 mV within about 200 ns, while the IF common mode dips from 0.89 V to
+to 13.9 mV within about 200 ns, while the IF common mode dips from 0.89 V to
 0.73 V and returns (the LO-start step of doc/common_mode.rst). With the LO at
 rest all four switches conduct, and their threshold mismatch splits the
 pair's current between the fold nodes, so the offset at rest is not the
 offset in operation. Sample 1 of the
-same run ends at code 27 with 20.2 mV before trim and 1.68 mV after it.
+same run ends at code 26 with 19.7 mV before trim and 0.94 mV after it.
 `signoff sim` takes two samples or more, and the second is plotted.
 
 Typical curves
@@ -753,20 +758,20 @@ more sharply than the transistors. Its input 1 dB compression point is
 
 .. figure:: if_spectrum.png
 
-   Spectrum of IFP - IFN in the gain case at the typical corner, extracted
-   core, RF at -30 dBm, over the 500 ns window of benches/gain.sp in 2 MHz
+   Spectrum of IFP - IFN in the gain case at the typical corner, every leaf
+   extracted, RF at -30 dBm, over the 500 ns window of benches/gain.sp in 2 MHz
    bins (`signoff sim signoff/cismix.toml gain --corner typical --at
    temp=27`, plotted by doc/plots/if_spectrum.tcl). The upper plot is the IF
    band from DC and the lower one reaches 20 GHz on a log scale.
 
 The window holds a whole number of periods of the IF, the RF and the LO, so
 every tone falls on a bin and no taper is applied. The waveform is resampled
-linearly onto 65536 points. The IF tone is -20.8 dBV rms (19.29 dB of gain).
-Its third harmonic is -108.4 dBV, 87.7 dB below it, and the DC bin reads
+linearly onto 65536 points. The IF tone is -20.8 dBV rms (19.27 dB of gain).
+Its third harmonic is -108.8 dBV, 88.0 dB below it, and the DC bin reads
 -54.7 dBV (1.84 mV), the systematic offset at code 100000 with the logic held
-in reset and no mismatch. At the LO rate the outputs carry -93.4 dBV of LO and
--122.5 dBV of RF, and at twice the LO rate -94.3 dBV at LO + RF and
--120.5 dBV at 2·LO.
+in reset and no mismatch. At the LO rate the outputs carry -93.7 dBV of LO and
+-122.7 dBV of RF, and at twice the LO rate -94.7 dBV at LO + RF and
+-118.8 dBV at 2·LO.
 Levels below -200 dBV are not drawn.
 
 Layout
@@ -793,11 +798,52 @@ the core had no error in KLayout's DRC deck or in Magic's full rules, and
 both the sign-off's extraction and the project's merged one matched the
 schematic in netgen. doc/layout.rst describes the drawn core.
 
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (µm)
+     - Arrangement
+   * - bias
+     - 160 × 81
+     - nmos mirrors on IREF in one row of two-finger units that reads the
+       same from both ends, pmos mirrors interdigitated, the VBP diode beside
+       the M7 fingers that it copies, resistors between dummies
+   * - trim_dac
+     - 69.9 × 67.9
+     - 64 units, the reference diode and the half-LSB unit in one 7 × 11
+       common-centroid array in a ring of dummies, every bit centred on the
+       half-LSB unit, switches and drivers below, FP and FN on two parallel
+       tracks
+   * - cmfb_ota
+     - 97.5 × 74.7
+     - tail and IOTA diode, input pair as ABBA and mirror as ABBA in one
+       column, each row with dummies, the 8.8 pF MIM as 3 × 3 units beside
+       the output
+   * - strongarm
+     - 51.6 × 69.0
+     - input pair as a 2 × 2 common-centroid quad with dummies, latch,
+       precharge and output inverters mirrored about the axis with the
+       internal clock on it, logic in one row pair above
+
+.. figure:: trim_dac.png
+
+   trim_dac, plotted from build/layout/trim_dac.gds by layout/plot.py
+   (`make plot`). doc/bias.png, doc/cmfb_ota.png and doc/strongarm.png are
+   the plots of the other leaves.
+
+Each of the four leaves is signed off on its own, with DRC in KLayout's deck
+and Magic's full rules, LVS in netgen and rows of the project's own from a
+short bench of the leaf among its neighbours (doc/leaves.rst). In the CI
+run at commit fd10124 every one of the four configurations ended in SIGNOFF
+PASS.
+
 Not characterised
 -----------------
 
 IIP2 and IIP3 were not simulated. The noise figure is an estimate, not a
-periodic noise analysis, and was made on the schematic core only. The gain
+periodic noise analysis, and was made on the schematic of the core's three
+parts with their wire estimates, with the other leaves extracted. The gain
 has been simulated at the one RF, LO and IF frequency of the operating
 conditions only. The gain curve against RF power was run at the typical
 corner alone. sar_cal has no GDS, DRC,

@@ -430,3 +430,35 @@ The first drawing of the OTA's compensation MIM joined the units' plates only
 when there were three rows of them, so a one-row array was open in LVS. The
 joining bars now overlap each unit's own plate and bottom contact for any
 number of rows.
+
+Comparator kick with the extracted strongarm
+--------------------------------------------
+
+With strongarm simulated from its first merged extraction, the calibration
+runs read a larger comparator kick than with its schematic: at slow with two
+samples (`signoff sim signoff/cismix.toml cal --corner slow --samples 2`)
+kick_cm rose from 13.0 mV to 16.1 mV, kick_diff from 1.67 mV to 2.04 mV and
+decision_error from 0.74 mV to 1.22 mV, and the first CI run with every leaf
+extracted (commit 41e306f) read a kick_diff of 3.53 mV at fast against the
+bound of 4 mV. The extraction coupled INP 1.0 fF more to CLKD than INN,
+because INP took the gates of the charge-return row on the nearer of two
+tracks at both ends of the row, over a longer span. INN had 0.24 fF more to
+TAIL and about 0.16 fF more to each drain, because its track in the lower
+quad row ran beside the row while that of INP crossed beneath it. The
+imbalance put a step of about 0.4 mV on IFP - IFN at every clock edge.
+
+The charge-return row now reads INN INP INP INN INP INN INN INP, with INP on
+one gate track at the top and INN on one at the bottom and both input risers
+past the row. Its CLKD strips are contacted at their middle only, which cuts
+the CLKD coupling by about two thirds, and the lower quad row takes each
+quadrant on its own track and crosses on two tracks beneath it. Every input
+coupling now agrees within 0.013 fF. The same ten fast samples read a
+kick_diff of 3.19 mV at worst against 3.53 mV and a kick_cm of 21.96 mV
+against 22.85 mV (`signoff sim signoff/cismix.toml cal --corner fast
+--samples 10`). The common-mode kick stays above the schematic's, because the
+wiring on DP, DN and CLKI slows the discharge of the pair, so that the return
+of M46 and M47 leads it. In copies of the decision bench at typical with
+wiring taken out of the extracted netlist (not kept), removing all of it
+brings the kick's peak from 20.7 mV to 15.0 mV, and
+narrowing M46 and M47 from 18 µm to 16 µm would bring it to 16.3 mV. That
+change was not made.

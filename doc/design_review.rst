@@ -31,10 +31,11 @@ simulation unless it is marked extracted.
        bench sweeps the untrimmed offset over ±153 mV with comparator
        offsets of 0 and ±9 mV, at 60 % and 40 % duty, and requires the
        residual within the comparator offset + ½ LSB + 0.2 mV.
-     - Met with the extracted core, worst 3.5 mV at slow. Comparator
-       sigma at most 1.92 mV (fast). Logic bench met on the model with
-       the slow parameters, worst residual 2.17 mV against 2.23 mV
-       (`tclsh rtl/logic.tcl logic`).
+     - Met with every leaf extracted, worst 3.2 mV at slow in the CI run
+       of fd10124. Comparator sigma at most 0.93 mV (slow) on the
+       extracted comparator (`make comparator-offset`). Logic bench met
+       on the model with the slow parameters, worst residual 2.074 mV
+       against 2.163 mV (`tclsh rtl/logic.tcl logic`, CI run).
 
    * - R2
      - high
@@ -234,8 +235,8 @@ as extracted simulate mixer_core from its layout, capacitance only.
      - Once mixer_core is extracted flat its devices are renumbered, so
        the gain bench's saved vectors of M1, M2, M7 and M9 vanish and the
        post step fails every gain row.
-     - The CI decks print pin-node figures and the margin of a trim_dac
-       unit, which stays a schematic. They no longer include
+     - The CI decks print pin-node figures and, until trim_dac was drawn,
+       the margin of a trim_dac unit (R35). They no longer include
        spice/mixer_core.spice, because mixer_core is a listed cell. The
        core's margins moved to the margins bench, which `make margins`
        runs with `--schematic` at every corner.
@@ -247,21 +248,23 @@ as extracted simulate mixer_core from its layout, capacitance only.
      - high
      - The planted fault dc_block_small patched rf_gm's schematic, which
        no longer reaches the simulation once the core is drawn.
-     - The circuit fault vbp_replica_half sits in bias, which stays a
-       schematic. It draws the VBP replica as an 8 µm finger, half of an
-       M7 finger, so M7 and M8 carry twice their current and the outputs
-       leave the cascodes no headroom.
-       The fault half_lsb_quarter, which moves a figure of the model,
-       sits in trim_dac. It draws the half-LSB source at twice the unit
-       length, so that source carries about half a unit, a quarter LSB.
-     - faults check of signoff/cismix.toml, vbp_replica_half on
-       gain_typical and half_lsb_quarter on half_step.
-     - Caught. The schematic gain at typical fell from 19.6 dB to
-       -2.9 dB (`signoff sim signoff/cismix.toml gain --corner typical`
-       on a patched copy). With half_lsb_quarter, half_step_lsb reads
-       0.224 at typical and the model's HALF_STEP moves from -1.94 mV
-       to -0.87 mV (`signoff sim signoff/cismix.toml dac_step` and
-       `model`, `--corner typical`, on a patched copy).
+     - Once every leaf is drawn, a circuit fault is a design slip carried by
+       both a leaf's schematic and its layout script, so that LVS still
+       matches, and it is aimed at the leaf's own row, which runs in
+       seconds: iref_diode_half (one unit of the IREF diode drawn as its
+       neighbour) at mirror_error of signoff/bias.toml,
+       half_lsb_half_width (the half-LSB unit at half its width) at
+       half_step of signoff/trim_dac.toml and of signoff/cismix.toml,
+       ota_compensation_third (three of the nine compensation units) at
+       unity_gain of signoff/cmfb_ota.toml, and input_quadrant_narrow (one
+       quadrant of M1 with 4 µm fingers) at decision_errors of
+       signoff/strongarm.toml.
+     - faults checks of the four leaves' configurations and of
+       signoff/cismix.toml.
+     - Caught in the CI run of fd10124: mirror_error 180 % to 202 %,
+       half_step 0.272 to 0.285 LSB in signoff/trim_dac.toml and 0.276 to
+       0.286 LSB in signoff/cismix.toml, unity_gain 3.7 to 6.1 MHz and six
+       wrong decisions at every corner.
 
    * - R18
      - high
@@ -308,10 +311,13 @@ Third round
 -----------
 
 The built IP was then read as netlists, layout and waveforms, and the plan
-of the work that repairs it was read again (R34, R36). Runs named as merged
+of the work that repairs it was read again (R34 to R36). Runs named as merged
 simulate mixer_core from the project's own extraction with its fingers
 merged (layout/merge_fingers.tcl), capacitance only. Runs named as one-finger
-simulate the sign-off's own extraction.
+simulate the sign-off's own extraction. R35 came with the drawing of the
+other four leaves, whose runs simulate every leaf from its merged
+extraction. R32 and R33 belong to the IIP2 trim, which is not built yet, and
+are not listed.
 
 .. list-table::
    :header-rows: 1
@@ -485,17 +491,44 @@ simulate the sign-off's own extraction.
      - Met. The cross-check reads 0.61 dB over the prediction, within its
        statistical spread of about 0.5 dB (doc/noise.rst).
 
+   * - R35
+     - high
+     - Drawing the leaves voids device probes again. The gain bench saved a
+       trim DAC unit's Vds and Vdsat and the cmfb bench read the OTA's tail
+       device by instance path, so once trim_dac and cmfb_ota were extracted
+       the gain run would fail at all seven points and cmfb at all six.
+     - The DAC's compliance became the lsb, step_error and half_step rows of
+       signoff/trim_dac.toml, run with the fold nodes 0.3 V below VDD, and
+       the gain bench prints the fold-node headroom from FP and FN, bound at
+       0.3 V by the fold_headroom row. The OTA tail became the tail_range row
+       of signoff/cmfb_ota.toml, the fall of both inputs at which the OTA's
+       supply current drops 5 %. The layout keys were switched one leaf at a
+       time (bias, trim_dac, cmfb_ota, strongarm), with the gain and cmfb
+       benches run at typical after each.
+     - fold_headroom, steps and tail_range rows. `signoff sim
+       signoff/cismix.toml gain --corner typical --at temp=27` and `signoff
+       sim signoff/cismix.toml cmfb --corner typical` after each key.
+     - Met. After each key in turn the gain read 19.276, 19.274, 19.275 and
+       19.270 dB, the fold headroom 0.404 V, and the worst phase margin
+       54.3°, 54.3°, 54.9° and 54.8°. At 0.3 V of headroom a DAC unit keeps
+       at least 96 mV of Vsd - Vdsat on the schematic, against the former
+       50 mV bound. A tail whose margin is exactly 50 mV reads 51 to 64 mV of
+       tail_range (`make ota-study`, schematic), under the bound of 65 mV.
+
    * - R36
      - medium
      - CI could not reach 30 minutes in the planned order of levers.
      - The benches simulate the core from the project's own extraction with
-       its fingers merged through nf and the total width, both
-       configurations run side by side, and the bias fault moved to the
-       start-up case.
+       its fingers merged through nf and the total width, the
+       configurations run side by side, and the circuit faults moved to
+       short benches. Every drawn leaf is signed off on the same merged
+       extraction from its first landing, which makes trim_dac 51 devices
+       in place of 116.
      - CI time on a fresh clone, doc/ci_time.rst.
      - Met. The merged extraction halves a gain run (97 s against 224 s)
-       with the same gain to 0.001 dB, and the CI run used 137 CPU
-       minutes against the budget of about 180.
+       with the same gain to 0.001 dB. After a later machine and new rows
+       had taken CI to 45 minutes, the run with every leaf drawn and
+       extracted took 26 min 55 s and 189.8 CPU minutes (fd10124).
 
 Fourth round
 ------------

@@ -123,7 +123,7 @@ branch current to the capacity of a cut cluster or strap on its path
      - 0
 
 The figures come from `signoff run signoff/BLOCK.toml` on the merged
-extraction of each leaf. The strongarm decision bench also prints the
+extraction of each leaf, in the CI run of a fresh clone at commit fd10124. The strongarm decision bench also prints the
 threshold of the comparator in 0.25 mV steps: 0.124 mV at typical, 0.124 mV
 at slow and 0.374 mV at fast.
 

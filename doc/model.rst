@@ -40,8 +40,8 @@ Fitting
 
 The bench model of signoff/cismix.toml runs `tclsh model/model.tcl` at each
 corner. It lists bias, cmfb_ota, trim_dac and strongarm in its cell key, so
-signoff supplies their schematics and the corner's models in $SIGNOFF_HEADER
-and $SIGNOFF_NETLIST, and it includes the schematic netlists of rf_gm,
+signoff supplies their merged extractions and the corner's models in
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST, and it includes the schematic netlists of rf_gm,
 lo_quad and fold_out by path, with the wire estimates of the core (10 fF on
 each pair drain, pair gate, quad gate and fold node) placed in each deck. The
 model is fitted and compared on this one view. The extracted gain stays with

@@ -8,8 +8,8 @@ part is carried to the IF by the transfer that commutation gives it. The
 estimate runs on the schematic core (rf_gm, lo_quad and fold_out included by
 path, with the wire estimates of the core: 10 fF on each pair drain, pair
 gate, quad gate and fold node), because a flat extracted core cannot be held
-in one LO phase. bias, cmfb_ota, trim_dac and strongarm are their schematics,
-the trim code is 100000 with the half-LSB source off, and the IF outputs carry
+in one LO phase. bias, cmfb_ota, trim_dac and strongarm are their merged
+extractions, which signoff supplies through their layout keys, the trim code is 100000 with the half-LSB source off, and the IF outputs carry
 the full next stage (2 pF to VSS on each side, 2 pF and 50 kΩ across).
 
 Parts

@@ -28,56 +28,54 @@ fold nodes until the IF offset is nulled.
 ## Results
 
 The figures below come from the CI run of `signoff run signoff/cismix.toml`
-on a fresh clone of this repository at commit eedeeb4 (its spec/table.md,
-values.csv and the run logs), with the kit's models. The core (mixer_core) is
-simulated from the project's own extraction of its layout with the fingers
-merged, capacitance only, and bias, cmfb_ota, trim_dac and strongarm from
-their schematics. Each corner runs at its own temperature (typical 27 °C,
-slow -40 °C, fast 85 °C) and again at -40 °C and 85 °C, and the worst of these
-is given. Calibration figures are the worst of 10 fixed-seed mismatch samples
-at each corner.
+on a fresh clone of this repository at commit fd10124 (its spec/table.md,
+values.csv and the run logs), with the kit's models. Every leaf (mixer_core,
+bias, cmfb_ota, trim_dac and strongarm) is simulated from the project's own
+extraction of its layout with the fingers merged, capacitance only. Each
+corner runs at its own temperature (typical 27 °C, slow -40 °C, fast 85 °C)
+and again at -40 °C and 85 °C, and the worst of these is given. Calibration
+figures are the worst of 10 fixed-seed mismatch samples at each corner.
 
 | figure | limit | typical | slow | fast | bench |
 |---|---|---|---|---|---|
-| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.3 (18.7 at 85 °C) | 19.2 | 17.6 | gain |
-| conversion gain over 10 mismatch samples (dB) | | 19.17 to 19.48 | 20.60 to 21.24 | 17.29 to 17.82 | gain, samples |
+| conversion gain, RF at -30 dBm (dB) | ≥ 16 typical, ≥ 12 every corner | 19.3 (18.7 at 85 °C) | 19.2 | 17.5 | gain |
+| conversion gain over 10 mismatch samples (dB) | | 19.08 to 19.49 | 20.57 to 21.14 | 17.31 to 17.66 | gain, samples |
 | supply power (mW) | ≤ 10 | 3.65 | | | gain |
 | S11 at 2.45 GHz (dB) | ≤ -10 | -30.1 | -22.1 | -20.5 | s11 |
 | LO at the RF pins into 100 Ω, worst of 10 samples (dBm) | ≤ -85 | -95.0 | -94.4 | -95.9 | lo_leak |
 | noise figure, double sideband, estimate (dB) | ≤ 21 | 18.4 | 16.7 | 19.8 | noise |
 | noise figure, single sideband, estimate (dB) | | 21.4 | 19.7 | 22.8 | noise |
-| offset after trim, worst sample (mV) | ≤ 15 | 3.4 | 4.5 | 2.6 | cal |
+| offset after trim, worst sample (mV) | ≤ 15 | 2.4 | 3.2 | 2.8 | cal |
 | calibration cycles | ≤ 16 | 15 | 15 | 15 | cal |
-| trim code over the samples | | 23 to 40 | 23 to 40 | 24 to 39 | cal |
-| largest settled input decided wrongly (mV) | ≤ 3.8 | 1.09 | 1.98 | 1.01 | cal |
-| IF common-mode kick at a comparator clock edge (mV) | ≤ 30 | 18.0 | 13.6 | 21.9 | cal |
-| IF differential kick after a decision (mV) | ≤ 4 | 2.30 | 1.83 | 3.12 | cal |
-| offset before trim, sigma (mV) | ≤ 40, stretch | 19.1 | 20.6 | 17.2 | cal |
-| IF common mode at the release of RST_N (mV) | ±20 | -3.5 to 2.3 | -1.6 to 5.8 | -6.2 to 2.1 | cal |
-| IF common mode after DONE (mV) | ±20 | -5.4 to 2.0 | -5.2 to 2.7 | -6.1 to 1.4 | cal |
-| OTA output from VSS in the calibration run (V) | ≥ 0.2 | 0.97 | 0.66 | 1.26 | cal |
-| CMFB part on, drop across its degeneration (mV) | ≥ 10 | 144 | 92 | 184 | cal |
-| CM error with four sigma of CM current injected (mV) | ≤ 15 | 3.6 | 3.5 | 8.8 | cm_range |
-| OTA output from VSS with four sigma injected (V) | ≥ 0.2 | 0.80 | 0.58 | 0.97 | cm_range |
-| CMFB part on with four sigma injected (mV) | ≥ 10 | 60 | 28 | 95 | cm_range |
-| CM loop phase margin, LO at rest (°) | ≥ 45 | 54.4 | 56.2 | 55.0 | cmfb |
-| CM step undershoot, LO running (%) | ≤ 20 | 15.5 | 14.7 | 11.4 | cm_step |
-| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 0.64 | 0.95 | 0.25 | startup |
-| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.497 | 0.499 | 0.494 | dac_step |
-| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.15 | 0.26 | 0.07 | dac_step |
-| least Vsd - Vsat of a DAC unit (V) | ≥ 0.05 | 0.26 | 0.29 | 0.22 | gain |
-| OTA tail Vds - Vdsat (V) | ≥ 0.05 | 0.23 | 0.14 | 0.32 | cmfb |
-| OTA output from the nearer rail, LO at rest (V) | ≥ 0.2 | 0.59 | 0.66 | 0.55 | startup |
-| OTA output from the nearer rail, LO running (V) | ≥ 0.2 | 0.69 | 0.74 | 0.65 | gain |
-| model gain against the transistors (dB) | ≤ 1 | 0.01 | 0.12 | 0.19 | model |
-| input 1 dB compression point, model (dBm) | ≥ -15, stretch | -9.5 | -11.8 | -6.7 | model |
+| trim code over the samples | | 23 to 39 | 22 to 40 | 23 to 39 | cal |
+| largest settled input decided wrongly (mV) | ≤ 3.8 | 1.20 | 1.13 | 1.29 | cal |
+| IF common-mode kick at a comparator clock edge (mV) | ≤ 30 | 20.0 | 15.8 | 22.0 | cal |
+| IF differential kick after a decision (mV) | ≤ 4 | 2.51 | 2.40 | 3.19 | cal |
+| offset before trim, sigma (mV) | ≤ 40, stretch | 19.1 | 20.6 | 17.0 | cal |
+| IF common mode at the release of RST_N (mV) | ±20 | -4.2 to 4.0 | -1.3 to 8.4 | -4.9 to 1.9 | cal |
+| IF common mode after DONE (mV) | ±20 | -4.5 to 1.1 | -4.3 to 1.7 | -5.0 to 0.4 | cal |
+| OTA output from VSS in the calibration run (V) | ≥ 0.2 | 0.96 | 0.65 | 1.24 | cal |
+| CMFB part on, drop across its degeneration (mV) | ≥ 10 | 144 | 94 | 184 | cal |
+| CM error with four sigma of CM current injected (mV) | ≤ 15 | 3.9 | 3.4 | 10.4 | cm_range |
+| OTA output from VSS with four sigma injected (V) | ≥ 0.2 | 0.80 | 0.57 | 0.96 | cm_range |
+| CMFB part on with four sigma injected (mV) | ≥ 10 | 62 | 31 | 97 | cm_range |
+| CM loop phase margin, LO at rest (°) | ≥ 45 | 54.8 | 56.5 | 55.4 | cmfb |
+| CM step undershoot, LO running (%) | ≤ 20 | 15.0 | 14.1 | 10.9 | cm_step |
+| CM error 2 µs after the supply ramp (mV) | ≤ 20 | 0.38 | 0.63 | 0.31 | startup |
+| half-LSB step over the bit-0 step | 0.4 to 0.6 | 0.499 | 0.499 | 0.497 | dac_step |
+| 16-unit step residual at the extra-cycle decision (mV) | ≤ 1.8 | 0.20 | 0.33 | 0.09 | dac_step |
+| fold nodes below VDD over the gain window (V) | ≥ 0.3 | 0.38 | 0.40 | 0.35 | gain |
+| OTA output from the nearer rail, LO at rest (V) | ≥ 0.2 | 0.60 | 0.67 | 0.55 | startup |
+| OTA output from the nearer rail, LO running (V) | ≥ 0.2 | 0.69 | 0.73 | 0.65 | gain |
+| model gain against the transistors (dB) | ≤ 1 | 0.02 | 0.12 | 0.20 | model |
+| input 1 dB compression point, model (dBm) | ≥ -15, stretch | -9.5 | -11.8 | -6.6 | model |
 
 [doc/datasheet.rst](doc/datasheet.rst) gives these figures as minimum, typical
 and maximum, with the plots of the gain, the IF spectrum and the calibration.
 The gain over mismatch comes from `signoff sim signoff/cismix.toml gain
 --samples 10 --corner typical,slow,fast`, the CI's ten draws at each corner's
-own temperature, run once outside CI (extracted core), with a sigma of
-0.12 dB, 0.19 dB and 0.14 dB.
+own temperature, run once outside CI at commit fd10124 (every leaf
+extracted), with a sigma of 0.11 dB, 0.18 dB and 0.13 dB.
 
 The noise figures are estimates. ngspice has no periodic noise analysis, so
 the noise bench builds the figure in parts from .noise runs of the schematic
@@ -101,37 +99,51 @@ current), 0.6 dB of gain at fast and 85 °C and 3.4° of worst phase margin.
 
 The limits of the LO at the RF pins, the noise figure, the wrong decisions,
 the two kicks, the common-mode rows, the CM step, the half-LSB step, the step
-residual and the DAC and OTA margins are the project's own, set in
+residual, the fold headroom and the OTA margins are the project's own, set in
 signoff/cismix.toml and signoff/mixer_core.toml with their reasons. The
 calibration search takes DONE high at 1.76 µs in every sample, 15 CLK cycles
-after RST_N is released at 255 ns. The repair changed the device list, so the
-samples are new draws, and the worst offset after trim moved from 3.6 mV to
-4.5 mV at slow and from 3.9 mV to 2.6 mV at fast.
+after RST_N is released at 255 ns. Against the CI run at eedeeb4, which
+simulated the four other leaves from their schematics, the extracted leaves
+changed the device list, so the samples are new draws. The worst offset
+after trim reads 2.4, 3.2 and 2.8 mV at typical, slow and fast against 3.4,
+4.5 and 2.6 mV. The extracted comparator kicks harder: the common-mode kick
+reads 20.0, 15.8 and 22.0 mV against 18.0, 13.6 and 21.9 mV and the
+differential kick 2.51, 2.40 and 3.19 mV against 2.30, 1.83 and 3.12 mV,
+because the wiring on the comparator's internal nodes slows the discharge of
+its input pair (doc/design_notes.rst). The fold-headroom row replaces a
+trim DAC unit's Vsd - Vdsat, and the OTA's tail margin moved to the
+tail_range row of signoff/cmfb_ota.toml, because an extracted leaf has no
+device to probe by name (design review R35).
 
 The model rows compare the real-number model with its own transistor gain
-case on the schematic core, with estimated wire loads, at each corner's own
-temperature. There the transistors give 19.26 dB at typical, 20.76 dB at slow
-and 17.53 dB at fast, and the model 19.25 dB, 20.88 dB and 17.34 dB
+case on the schematic core, with estimated wire loads, and the other leaves
+extracted, at each corner's own temperature. There the transistors give
+19.24 dB at typical, 20.76 dB at slow and 17.50 dB at fast, and the model
+19.22 dB, 20.88 dB and 17.30 dB
 (doc/model.rst). The logic rows of the same CI run are met as follows.
 
 | figure | limit | value | bench |
 |---|---|---|---|
-| failed checks of the logic bench (model, slow parameters) | 0 | 0 of 81587 | logic |
+| failed checks of the logic bench (model, slow parameters) | 0 | 0 of 81461 | logic |
 | committed slow parameters against the model bench's fit at slow (%) | ≤ 2 | 0 | model |
 | outputs and registers unknown after reset (Icarus) | 0 | 0 | logic_reset |
 | worst setup slack of sar_cal, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 7.26 | logic_flow |
 | worst hold slack of sar_cal (ns) | ≥ 0 | 0.21 | logic_flow |
 | violations after detailed routing | 0 | 0 | logic_flow |
 
-Six planted faults are caught by the faults checks: vbp_replica_half (bias)
-by startup (989.6 mV of CM error at fast and 85 °C, the outputs at VSS,
-because the halved replica doubles both the fold sources and the pair's
-reference), half_lsb_quarter (trim_dac) by half_step (0.216 LSB at slow),
-settling_one_short (sar_cal) by logic_bench (969 failures) and
-settling_reset_dropped (sar_cal) by logic_reset, all in signoff/cismix.toml,
-and in signoff/mixer_core.toml quad_lo_swapped (the drawn core) by LVS and
-fold_tap_single_cut (the fold taps on the source row drawn as single cuts) by
-current_density (1.875).
+Nine planted faults are caught by the faults checks. In
+signoff/cismix.toml, half_lsb_half_width (the half-LSB unit of trim_dac drawn
+and netlisted at half its width) is caught by half_step (0.276 LSB at slow),
+settling_one_short (sar_cal) by logic_bench (967 failures) and
+settling_reset_dropped (sar_cal) by logic_reset. In signoff/mixer_core.toml,
+quad_lo_swapped (the drawn core) is caught by LVS and fold_tap_single_cut
+(the fold taps on the source row drawn as single cuts) by current_density
+(1.875). In the leaves' own configurations, iref_diode_half (bias) is caught
+by mirror_error (202 % at fast), half_lsb_half_width by half_step (0.272 LSB
+at slow), ota_compensation_third (cmfb_ota) by unity_gain (6.1 MHz at fast
+and -40 °C) and input_quadrant_narrow (strongarm) by decision_errors (six
+wrong decisions at every corner). Each circuit fault is carried by both the
+schematic and the layout script of its leaf, so that LVS still matches.
 signoff/pending, the list of unmet rows and parts not yet built, is empty.
 
 The core's own device margins need the schematic, because the extracted core
@@ -146,11 +158,13 @@ crossings.
 
 ## Layout
 
-The core (rf_gm, lo_quad and fold_out) is drawn by layout/mixer_core.tcl,
-which Magic runs in batch (`make layout`, part of `make build`) to write
-build/layout/mixer_core.gds. The script places the kit's own devices from
-Magic's sky130 generators and draws the wires between them. The GDS is built,
-never committed. doc/mixer_core.png is a plot of it, written by layout/plot.py
+Every analog leaf of cismix is drawn: the core (rf_gm, lo_quad and
+fold_out, as mixer_core), bias, trim_dac, cmfb_ota and strongarm. Each has
+one script, layout/BLOCK.tcl, which Magic runs in batch (`make layout`, part
+of `make build`) to write build/layout/BLOCK.gds. The scripts place the kit's
+own devices from Magic's sky130 generators and draw the wires between them
+with the shared procedures of layout/draw.tcl. The GDS is built, never
+committed. doc/BLOCK.png is a plot of each block, written by layout/plot.py
 (`make plot`).
 
 ![drawn core](doc/mixer_core.png)
@@ -217,21 +231,48 @@ because the leak that remains after the shields is set by the mismatch of
 the quad and the pair. Its planted faults are quad_lo_swapped
 (tests/faults/quad_lo_swapped.patch), which gives both fingers of M6 in every
 group of eight the GLN phase, and fold_tap_single_cut
-(tests/faults/fold_tap_single_cut.patch). In the CI run of `signoff run
-signoff/mixer_core.toml` on a fresh clone at commit eedeeb4, beside that of
-signoff/cismix.toml, the configuration ended in SIGNOFF PASS with these
-figures (merged extraction, capacitance only), a current-density ratio of
-0.667 and a current-table ratio of 0.922:
+(tests/faults/fold_tap_single_cut.patch). core_gain and lo_leak load the
+other leaves from their merged extractions too. In the CI run of `signoff run
+signoff/mixer_core.toml` on a fresh clone at commit fd10124, beside the other
+configurations, it ended in SIGNOFF PASS with these figures (merged
+extraction, capacitance only), a current-density ratio of 0.667 and a
+current-table ratio of 0.921:
 
 | corner | gain at -40 °C (dB) | gain at 85 °C (dB) | power at 85 °C (mW) | LO at RF, worst of 10 samples (dBm) |
 |---|---|---|---|---|
 | typical | 20.2 | 18.7 | 3.73 | -95.0 |
-| slow | 20.8 | 19.2 | 3.21 | -94.4 |
-| fast | 19.1 | 17.6 | 4.32 | -95.9 |
+| slow | 20.8 | 19.2 | 3.22 | -94.4 |
+| fast | 19.1 | 17.5 | 4.32 | -95.9 |
 
-signoff/cismix.toml gives mixer_core its layout key and the merged netlist as
-its `extracted` key, so every bench of that configuration, the calibration
-included, simulates the extracted core.
+### Other leaves
+
+The four other leaves are drawn with the matching that each needs, and each
+is signed off on its own in signoff/BLOCK.toml, which includes the locked
+signoff/analog_block.limits.toml and asks for DRC, LVS, a current table and
+current-density row and one row of the project's own on the leaf alone, from
+a short bench with its neighbours as in cismix. doc/leaves.rst describes each
+leaf, its bench and its planted fault. The figures below are the worst over
+the three corners in the CI run at commit fd10124, from the merged
+extraction of each leaf without mismatch.
+
+| block | size (µm) | arrangement | own row |
+|---|---|---|---|
+| bias | 160 × 81 | the nmos mirrors on IREF in one row of two-finger units that reads the same from both ends, the pmos mirrors interdigitated, the VBP diode beside the M7 fingers that it copies, the resistors between dummies | mirror_error, largest error of IBRF, IOTA and IDAC against IREF: 8.3 % at fast (≤ 15 %) |
+| trim_dac | 69.9 × 67.9 | 64 units, the reference diode and the half-LSB unit in one 7 × 11 common-centroid array in a ring of dummies, every bit centred on the half-LSB unit, switches and drivers below, FP and FN on two parallel tracks | lsb, step_error and half_step over the 64 codes with the fold nodes at VDD - 0.3 V: LSB 0.978 µA at slow (0.9 to 1.15 µA), step error 0.065 LSB at fast (≤ 0.25), half step 0.494 to 0.508 (0.4 to 0.6) |
+| cmfb_ota | 97.5 × 74.7 | tail and IOTA diode, the input pair as ABBA and the mirror as ABBA in one column, each row with dummies, the 8.8 pF MIM as 3 × 3 units beside the output | dc_gain 37.4 dB (≥ 26 dB), unity_gain 2.16 MHz (≤ 2.5 MHz) and tail_range 131 mV (≥ 65 mV) |
+| strongarm | 51.6 × 69.0 | the input pair as a 2 × 2 common-centroid quad with dummies, the latch, precharge and output inverters mirrored about the axis with CLKI on it, the logic in one row pair above | decision_errors at ±1 mV to ±1.5 mV from the IF-side impedance: none at any corner |
+
+![bias](doc/bias.png) ![trim_dac](doc/trim_dac.png)
+![cmfb_ota](doc/cmfb_ota.png) ![strongarm](doc/strongarm.png)
+
+signoff/cismix.toml gives every leaf its layout key and its merged netlist
+as its `extracted` key, so every bench of that configuration, the
+calibration included, simulates the extracted leaves, and no leaf of it is
+simulated from its schematic. The model bench and the noise estimate are the
+exceptions inside the core: they run the schematics of rf_gm, lo_quad and
+fold_out with their wire estimates, because the flat extraction of the core
+cannot be split into its three parts (design review R18), beside the other
+four leaves from their extractions.
 
 ## Ports
 
@@ -250,7 +291,8 @@ included, simulates the extracted core.
 The subcircuit is `cismix` in spice/cismix.spice, with the ports in the order
 `RFP RFN LOP LON IFP IFN IREF CLK RST_N DONE TRIM5 TRIM4 TRIM3 TRIM2 TRIM1
 TRIM0 VDD VSS`. It includes the core from spice/mixer_core.spice and the seven
-leaf cells netlisted from xschem/.
+leaf cells netlisted from xschem/. The benches of the sign-off replace the
+core and the four other leaves with their merged extractions.
 
 ## Calibration
 
@@ -285,14 +327,15 @@ failing item is listed in signoff/pending.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaves, builds the search library and the core's GDS and runs every bench at the typical corner |
-| `make layout` | runs layout/mixer_core.tcl in Magic to write build/layout/mixer_core.gds, and extracts it with its fingers merged into build/layout/mixer_core_merged.spice |
+| `make` | netlists the leaves, builds the search library and the GDS of the five drawn blocks and runs every bench at the typical corner |
+| `make layout` | runs layout/BLOCK.tcl in Magic for mixer_core, bias, trim_dac, cmfb_ota and strongarm to write build/layout/BLOCK.gds, and extracts each with its fingers merged into build/layout/BLOCK_merged.spice |
 | `make layout-rc` | compares the gain case's operating point on the resistive and the capacitance-only extraction at typical (doc/layout.rst) |
-| `make plot` | plots the GDS into doc/mixer_core.png |
+| `make plot` | plots each GDS into doc/BLOCK.png |
 | `make test` | builds everything, runs the Tcl tests (`tclsh tests/all.tcl`) and `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make margins` | runs the margins bench on the schematic at every corner and both temperature ends (the core's device margins) |
 | `make crossings` | runs the block benches at the corner crossings of runs/crossings.toml |
 | `make comparator-offset` | runs strongarm alone for 10 seeds at each corner (runs/comparator.toml) |
+| `make ota-study` | reads the OTA's tail margin beside its tail_range figure, and the loop's phase margin against the OTA's unity-gain frequency, on the schematic OTA (runs/ota.toml) |
 | `make lo-start` | starts the LO from rest with RST_N held low, at every corner and for 8 seeds at slow, and prints when the IF common mode settles (runs/lo_start.toml) |
 | `make cm-current` | takes the operating point of the schematic core for 200 seeds at each corner and prints the spread of the current that the CMFB part must supply, and the same for 20 seeds at slow with the LO running (runs/cm_current.toml, doc/common_mode.rst) |
 | `make logic` | runs the logic bench and the reset test of sar_cal in Icarus |
@@ -305,8 +348,8 @@ failing item is listed in signoff/pending.
 `bash .ci/run` installs the Debian packages that the build needs (make, git,
 tcl, tcllib, g++ for the Verilator library, time for the flow and gnuplot-nox
 for the plots), checks that the kit's tools are on the path, and then calls
-`make test`. `make test` runs the two configurations side by side and prints
-each one's log when both have ended.
+`make test`. `make test` runs the six configurations side by side and prints
+each one's log when all have ended.
 The slow-corner DAC step of the design review is
 `signoff sim signoff/cismix.toml dac_step --corner slow`.
 
@@ -320,7 +363,8 @@ CPU time of the sign-off runs. doc/datasheet.rst is the datasheet,
 doc/model.rst describes the real-number model, its fit and the compression
 check, doc/logic_bench.rst the logic bench and the reset test,
 doc/logic_flow.rst the OpenROAD flow of sar_cal, doc/layout.rst the drawn
-core with its current table, grounds and LO shields, doc/common_mode.rst the
+core with its current table, grounds and LO shields, doc/leaves.rst the four
+other drawn leaves and their own configurations, doc/common_mode.rst the
 output common-mode loop, its range over mismatch and its release time, and
 doc/noise.rst the
 noise estimate and its cross-check.
