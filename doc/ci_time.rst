@@ -31,7 +31,15 @@ first configuration ran. The first run with every leaf extracted, on a fresh
 clone of commit 41e306f before the comparator's input couplings were
 balanced, took 26 min 18 s and 181.2 CPU minutes, with one helper process
 using at most one core beside it for short runs of the comparator's own
-benches, and also ended in SIGNOFF PASS everywhere.
+benches, and also ended in SIGNOFF PASS everywhere. A third run, on a fresh
+clone of commit 3b246e1, whose changes after fd10124 are documents and
+plots, took 26 min 16 s and 184.2 CPU minutes with no other job running and
+ended in SIGNOFF PASS everywhere. Its figures equal those of fd10124 to the
+printed digits but for the last digit of a few common-mode figures (the IF
+common mode at the release of RST_N reads 3.85 mV against 3.95 mV at worst
+at typical), because Magic writes the extracted coupling capacitors in
+another order on each build, with the same devices and values, which moves
+the last digits of a transient.
 
 The gain in CPU time against the run at 008e923 below (318.4 CPU minutes)
 comes mostly from the merged extraction of trim_dac. Its schematic has 116
