@@ -224,6 +224,17 @@ proc mixer::gated_edges {time clock enabled half} {
     return $result
 }
 
+# DEC just before the falling CLK edge at fall, 1 for high and 0 for low
+proc mixer::decision {time decision fall supply} {
+    set level [signal::at $time $decision [expr {$fall - 1e-9}]]
+    if {$level > 0.8 * $supply} {
+        return 1
+    } elseif {$level < 0.2 * $supply} {
+        return 0
+    }
+    return -code error "DEC undecided at [format %.3f $level] V before the CLK edge at [format %.1f [expr {1e9 * $fall}]] ns"
+}
+
 # largest settled input (IFP - IFN) that the comparator decided wrongly, in mV.
 # DEC high means IFP above IFN. The input is averaged over the few ns before
 # each gated CLK rising edge, which spans about ten LO periods, and DEC is
@@ -240,15 +251,7 @@ proc mixer::decision_error {data {dec v(xdut.dec)} {enable v(xdut.cmp_en)}} {
     set worst 0.0
     foreach evaluation [gated_edges $time $clock $enabled $half] {
         lassign $evaluation edge fall
-        set level [signal::at $time $decision [expr {$fall - 1e-9}]]
-        if {$level > 0.8 * $supply} {
-            set positive 1
-        } elseif {$level < 0.2 * $supply} {
-            set positive 0
-        } else {
-            return -code error "DEC undecided at [format %.3f $level] V before the CLK edge at [format %.1f [expr {1e9 * $fall}]] ns"
-        }
-
+        set positive [decision $time $decision $fall $supply]
         set settled [signal::mean $time $input [expr {$edge - 5e-9}] [expr {$edge - 1e-9}]]
         if {($positive && $settled < 0.0) || (!$positive && $settled > 0.0)} {
             set worst [expr {max($worst, 1000.0 * abs($settled))}]

@@ -21,14 +21,7 @@ proc strongarm::decisions {data} {
     set result {}
     foreach evaluation [mixer::gated_edges $time [raw::vector $data v(clk)] [raw::vector $data v(en)] $half] {
         lassign $evaluation edge fall
-        set output [signal::at $time $decision [expr {$fall - 1e-9}]]
-        if {$output > 0.8 * $supply} {
-            set positive 1
-        } elseif {$output < 0.2 * $supply} {
-            set positive 0
-        } else {
-            return -code error "DEC undecided at [format %.3f $output] V before the CLK edge at [format %.1f [expr {1e9 * $fall}]] ns"
-        }
+        set positive [mixer::decision $time $decision $fall $supply]
         lappend result [list [signal::at $time $level [expr {$edge - 1e-9}]] \
             [expr {1000.0 * [signal::mean $time $input [expr {$edge - 5e-9}] [expr {$edge - 1e-9}]]}] $positive]
     }
