@@ -119,15 +119,8 @@ foreach x {0.0 12.0} low [list [+ $pm_y 2.3] [+ $pm_y 4.2]] {
 
 set divider_y -12.0
 resistor xr3r4 0p35 0 $divider_y 90 150 4
-lassign [res_ring 0.35 150 4] divider_across divider_along
-foreach k {0 3} side {1 -1} {
-    foreach end {-1 1} {
-        lassign [res_end 0 $divider_y 90 0.35 150 4 $k $end] x y
-        set ring [expr {$divider_y + $side * $divider_across}]
-        vwire metal1 $x $y $ring 0.25
-        stack $x $ring 0 1
-    }
-}
+set divider_across [lindex [res_ring 0.35 150 4] 0]
+res_dummies 0 $divider_y 0.35 150 4 0.25
 lassign [res_stack 0 $divider_y 90 0.35 150 4 1 1 1] x high
 lassign [res_stack 0 $divider_y 90 0.35 150 4 2 1 3] x low
 vwire metal1 $x $low $high 0.3
@@ -141,15 +134,7 @@ set r2 {26.0 -26.5}
 foreach {name length position} [list xr1 20 $r1 xr2 10 $r2] {
     lassign $position cx cy
     resistor $name 0p35 $cx $cy 90 $length 3
-    lassign [res_ring 0.35 $length 3] across
-    foreach k {0 2} side {1 -1} {
-        foreach end {-1 1} {
-            lassign [res_end $cx $cy 90 0.35 $length 3 $k $end] x y
-            set ring [expr {$cy + $side * $across}]
-            vwire metal1 $x $y $ring 0.25
-            stack $x $ring 0 1
-        }
-    }
+    res_dummies $cx $cy 0.35 $length 3 0.25
 }
 
 # IREF, IDAC, PM, VBP and VCAS leave the mirror row on metal3

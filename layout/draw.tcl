@@ -358,6 +358,20 @@ proc resistor {name width cx cy orient l nx} {
     device $name sky130_fd_pr__res_high_po_$width $cx $cy $orient l $l nx $nx
 }
 
+# both ends of the two outer bodies of a generated resistor turned through 90
+# degrees, its dummies, to the guard ring beside each
+proc res_dummies {cx cy w l nx width} {
+    set across [lindex [res_ring $w $l $nx] 0]
+    foreach k [list 0 [expr {$nx - 1}]] side {1 -1} {
+        foreach end {-1 1} {
+            lassign [res_end $cx $cy 90 $w $l $nx $k $end] x y
+            set ring [expr {$cy + $side * $across}]
+            vwire metal1 $x $y $ring $width
+            stack $x $ring 0 1
+        }
+    }
+}
+
 # resistor end to metal "to"
 proc res_stack {cx cy orient w l nx k end to {branch ""} {shape h}} {
     lassign [res_end $cx $cy $orient $w $l $nx $k $end] x y

@@ -362,20 +362,10 @@ set load_y 67.0
 set sense_y 56.5
 resistor xr3r4 2p85 0 $load_y 90 41.8 4
 resistor xr5r6 0p35 0 $sense_y 90 100 4
-lassign [res_ring 2.85 41.8 4] load_across load_along
-lassign [res_ring 0.35 100 4] sense_across sense_along
-foreach k {0 3} side {1 -1} {
-    foreach end {-1 1} {
-        lassign [res_end 0 $load_y 90 2.85 41.8 4 $k $end] x y
-        set ring [expr {$load_y + $side * $load_across}]
-        vwire metal1 $x $y $ring 0.5
-        stack $x $ring 0 1
-        lassign [res_end 0 $sense_y 90 0.35 100 4 $k $end] x y
-        set ring [expr {$sense_y + $side * $sense_across}]
-        vwire metal1 $x $y $ring 0.25
-        stack $x $ring 0 1
-    }
-}
+set load_along [lindex [res_ring 2.85 41.8 4] 1]
+set sense_along [lindex [res_ring 0.35 100 4] 1]
+res_dummies 0 $load_y 2.85 41.8 4 0.5
+res_dummies 0 $sense_y 0.35 100 4 0.25
 
 foreach side {-1 1} net {IFP IFN} k {1 2} {
     set x [lindex [res_end 0 $load_y 90 2.85 41.8 4 $k $side] 0]
