@@ -462,3 +462,32 @@ wiring taken out of the extracted netlist (not kept), removing all of it
 brings the kick's peak from 20.7 mV to 15.0 mV, and
 narrowing M46 and M47 from 18 µm to 16 µm would bring it to 16.3 mV. That
 change was not made.
+
+Offset of the first drawn comparator
+------------------------------------
+
+The first drawing of strongarm read a threshold of about -1.8 mV on its
+merged extraction without mismatch, and the decision bench made six wrong
+decisions at ±1 mV. The QN track ran beside the CLKI track, with 0.5 fF
+more coupling to CLKI than QP had, QP and QN differed by 0.19 fF in all,
+and DP had 0.32 fF more coupling to TAIL than DN. Schematic runs with added
+capacitance showed that 0.1 fF on DP moves the threshold by about +1.1 mV
+and 0.1 fF on QP by about +0.6 mV. The latch is now drawn as an exact
+mirror image about the axis, with the QP and QN inverters inside it and one
+drain riser for each quadrant, and DP and DN read within 0.004 fF of each
+other. The first drawing also left the VDD and VSS ports cut off from the
+device sources, because its metal1 and metal2 rails had no vias between
+them, which LVS found; the rails are now metal1 only.
+
+Slow-corner model parameters left stale by the extracted leaves
+---------------------------------------------------------------
+
+The first CI run with every leaf extracted (commit 41e306f) met
+logic_parameters with 1.948 % against its bound of 2 %, and after the
+comparator's input couplings were balanced the model bench's fit at slow
+differed from model/parameters/slow.svh by 4.225 %. The comparator's fitted
+offset at slow had moved from 0.001 mV on the schematic leaves to 0.167 mV
+on the extracted ones, and the fold offset from 1.96 mV to 2.00 mV. `make
+model-parameters` wrote the fit again, the row reads 0 in the CI run of
+fd10124, and the logic bench on the new parameters finds no failure, with a
+worst residual of 2.074 mV against 2.163 mV.
