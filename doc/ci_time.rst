@@ -39,7 +39,14 @@ printed digits but for the last digit of a few common-mode figures (the IF
 common mode at the release of RST_N reads 3.85 mV against 3.95 mV at worst
 at typical), because Magic writes the extracted coupling capacitors in
 another order on each build, with the same devices and values, which moves
-the last digits of a transient.
+the last digits of a transient. The last run, on a fresh clone of commit
+ffe25a3, whose changes after 3b246e1 share two pieces of the post steps and
+of the drawing procedures (the GDS unchanged) and add documents, took
+28 min 42 s (1722 s) and 201.4 CPU minutes with no other job running, and
+all six configurations ended in SIGNOFF PASS with every planted fault
+caught. Its 2 minutes over the run of 3b246e1 for the same work show how
+much a run varies on this machine, which leaves about a minute of margin
+under 30 minutes at the slower end.
 
 The gain in CPU time against the run at 008e923 below (318.4 CPU minutes)
 comes mostly from the merged extraction of trim_dac. Its schematic has 116
